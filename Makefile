@@ -5,7 +5,7 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := nssar_bootstrap nssar_dac nssar_integrator nssar_comparator
+CELLS := nssar_bootstrap nssar_dac nssar_integrator nssar_comparator nssar_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/amidband_nssar.toml
 
@@ -29,11 +29,15 @@ test: netlist logic logic-test
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
+# the core's netlist holds its two blocks
+build/xschem/nssar_core.spice: xschem/nssar_comparator.sch xschem/nssar_integrator.sch \
+  xschem/nssar_comparator.sym xschem/nssar_integrator.sym
+
 # xschem wants a writable HOME with a .xschem folder, and parallel runs need undo in memory
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(abspath build/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || (cat build/xschem/$*.log; exit 1)
 
 clean:
