@@ -42,3 +42,21 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# drawn core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/layout/nssar_core.gds
+
+build/layout/nssar_core.gds: layout/nssar_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/nssar_core.tcl > nssar_core.log 2>&1
+	@grep -q '^nssar_core ' build/layout/nssar_core.log || (tail build/layout/nssar_core.log; exit 1)
+
+# picture of the core for the documents
+doc/nssar_core.png: build/layout/nssar_core.gds layout/plot_core.py
+	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@
+
+.PHONY: plot
+plot: doc/nssar_core.png
