@@ -1,4 +1,4 @@
-* nssar_comparator decision time at 1 mV through the converter clock path
+* nssar_comparator decision time at 1 mV through the converter's clock path and CMP load
 
 .param dac_diff=1m
 .param period=3.125n
@@ -7,19 +7,44 @@
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 
-* CLK pin and its buffer
+* CLK pin, its wire and the macro's input buffer
 Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p {period/2 - 50p} {period})
 Rclk clk_src clk 50
-Xclkbuf clkbuf clk vdl 0 sg13g2_buf_2
+Cwclk clk 0 10f
+Xclkbuf clki clk vdl 0 sg13g2_buf_4
 
-* toggle flip-flop, released before the first edge
+* input buffer fan-out: the phase flop and the falling-edge gate
 Vrst rst_src 0 pwl(0 0 0.4n 0 0.45n {vdd})
 Rrst rst_src rst_n 50
-Xtoggle toggle toggle_n clkbuf toggle_n rst_n vdl 0 sg13g2_dfrbp_1
+Xphase phase phase_n clki phase_n rst_n vdl 0 sg13g2_dfrbp_1
+Xfall fall clki vdl vdl 0 sg13g2_nor2b_1
 
-* clock gate and comparator clock buffer
-Xgate gclk toggle vdl vdl 0 sg13g2_lgcp_1
-Xclkc clkc gclk vdl 0 sg13g2_buf_8
+* phase fan-out: sequencer and output flops, output gate
+Xjohnson[0] jq[0] phase vdl rst_n vdl 0 sg13g2_dfrbpq_1
+Xjohnson[1] jq[1] phase vdl rst_n vdl 0 sg13g2_dfrbpq_1
+Xjohnson[2] jq[2] phase vdl rst_n vdl 0 sg13g2_dfrbpq_1
+Xjohnson[3] jq[3] phase vdl rst_n vdl 0 sg13g2_dfrbpq_1
+Xjohnson[4] jq[4] phase vdl rst_n vdl 0 sg13g2_dfrbpq_1
+Xdvalid dq phase 0 rst_n vdl 0 sg13g2_dfrbpq_1
+Xoutgate ogclk phase 0 vdl 0 sg13g2_lgcp_1
+
+* phase_n fan-out: eleven clock-gate AND inputs
+Xgates[0] g[0] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[1] g[1] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[2] g[2] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[3] g[3] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[4] g[4] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[5] g[5] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[6] g[6] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[7] g[7] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[8] g[8] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[9] g[9] phase_n 0 vdl 0 sg13g2_and2_1
+Xgates[10] g[10] phase_n 0 vdl 0 sg13g2_and2_1
+
+* compare gate, open through the test as in the bit slots, its driver and the CLKC wire
+Xcmpgate gclk phase vdl vdl 0 sg13g2_lgcp_1
+Xclkc clkc gclk vdl 0 sg13g2_buf_4
+Cwclkc clkc 0 12f
 
 * DAC top plates, +1 mV, then -1 mV, then +1 mV
 * Each step lands in the reset half of CLKC and settles for over 15 time constants before the next compare edge.
@@ -39,22 +64,41 @@ Cintn intn 0 5.4p
 
 Xdut dacp dacn intp intn clkc out vdd 0 nssar_comparator
 
-* next stage: the SAR register input
-Xreg reg_q reg_qn clkbuf out vdl vdl 0 sg13g2_dfrbp_1
+* CMP load: the twelve logic inputs that read it and the wire from the comparator
+Cwcmp out 0 12f
+Xl1 l1 out vdl 0 sg13g2_inv_1
+Xl2 l2 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl3 l3 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl4 l4 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl5 l5 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl6 l6 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl7 l7 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl8 l8 out vdl vdl 0 sg13g2_nand2_1
+Xl9 l9 out 0 0 0 vdl 0 sg13g2_nor4_1
+Xl10 l10 out vdl vdl vdl vdl 0 sg13g2_and4_1
+Xl11 l11 vdl vdl vdl out vdl 0 sg13g2_a22oi_1
+Xl12 l12 out vdl 0 vdl 0 sg13g2_a21o_1
 
 .control
 tran 20p 16n
 
 * The 1st, 3rd and 5th rising CLK edges start a comparison. The 3rd sets OUT and the 5th clears it.
 let half = v(vdd)[0]/2
-meas tran rise_delay trig v(clk) val=$&half rise=3 targ v(out) val=$&half rise=1 td=7n
-meas tran fall_delay trig v(clk) val=$&half rise=5 targ v(out) val=$&half fall=1 td=13n
+meas tran clkc_rise_3 when v(clkc)=$&half rise=2
+meas tran clkc_rise_5 when v(clkc)=$&half rise=3
+meas tran rise_delay trig v(clkc) val=$&half rise=2 targ v(out) val=$&half rise=1 td=7n
+meas tran fall_delay trig v(clkc) val=$&half rise=3 targ v(out) val=$&half fall=1 td=13n
+meas tran clk_rise_delay trig v(clk) val=$&half rise=3 targ v(out) val=$&half rise=1 td=7n
+meas tran clk_fall_delay trig v(clk) val=$&half rise=5 targ v(out) val=$&half fall=1 td=13n
 let decision_time_ns = rise_delay*1e9
 print decision_time_ns
 let decision_time_ns = fall_delay*1e9
 print decision_time_ns
+let clk_to_out_ns = clk_rise_delay*1e9
+print clk_to_out_ns
+let clk_to_out_ns = clk_fall_delay*1e9
+print clk_to_out_ns
 
-* CPU time of this process from /proc, in 10 ms ticks
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 

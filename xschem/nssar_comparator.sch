@@ -157,46 +157,69 @@ C {lab_pin.sym} 1860 170 0 0 {name=l105 lab=SN}
 C {lab_pin.sym} 1820 200 0 1 {name=l106 lab=LN}
 C {lab_pin.sym} 1860 230 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1860 200 0 0 {name=l108 lab=VSS}
-T {The SR latch loads its inputs by state. Driving it
-straight from LP and LN gave the next decision an offset.} 1600 270 0 0 0.2 0.2 {}
-T {NOR SR latch, holds OUT while CLKC is low} 2200 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -450 0 0 {name=MS3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 -480 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 2220 -450 0 1 {name=l110 lab=SP}
-C {lab_pin.sym} 2260 -420 0 0 {name=l111 lab=N1}
-C {lab_pin.sym} 2260 -450 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -300 0 0 {name=MS4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 -330 0 0 {name=l113 lab=N1}
-C {lab_pin.sym} 2220 -300 0 1 {name=l114 lab=OUTB}
-C {lab_pin.sym} 2260 -270 0 0 {name=l115 lab=OUT}
-C {lab_pin.sym} 2260 -300 0 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -150 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 -180 0 0 {name=l117 lab=OUT}
-C {lab_pin.sym} 2220 -150 0 1 {name=l118 lab=SP}
-C {lab_pin.sym} 2260 -120 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 2260 -150 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -150 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2460 -180 0 0 {name=l121 lab=OUT}
-C {lab_pin.sym} 2420 -150 0 1 {name=l122 lab=OUTB}
-C {lab_pin.sym} 2460 -120 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 2460 -150 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -450 0 0 {name=MS7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -480 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 2620 -450 0 1 {name=l126 lab=SN}
-C {lab_pin.sym} 2660 -420 0 0 {name=l127 lab=N2}
-C {lab_pin.sym} 2660 -450 0 0 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -300 0 0 {name=MS8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2660 -330 0 0 {name=l129 lab=N2}
-C {lab_pin.sym} 2620 -300 0 1 {name=l130 lab=OUT}
-C {lab_pin.sym} 2660 -270 0 0 {name=l131 lab=OUTB}
-C {lab_pin.sym} 2660 -300 0 0 {name=l132 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -150 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2660 -180 0 0 {name=l133 lab=OUTB}
-C {lab_pin.sym} 2620 -150 0 1 {name=l134 lab=SN}
-C {lab_pin.sym} 2660 -120 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 2660 -150 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -150 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2860 -180 0 0 {name=l137 lab=OUTB}
-C {lab_pin.sym} 2820 -150 0 1 {name=l138 lab=OUT}
-C {lab_pin.sym} 2860 -120 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 2860 -150 0 0 {name=l140 lab=VSS}
+T {The inverters isolate LP and LN from the state-dependent load of the output stage.
+An SR latch on them biased the next decision enough to flip it at 1 mV.} 1600 270 0 0 0.2 0.2 {}
+T {Output driver} 2200 -560 0 0 0.3 0.3 {}
+T {SP pulls OUT down and, through SPB, OUTB up, and SN the reverse. Both drive together, so neither edge waits
+for a stacked PMOS. CMP carries twelve logic inputs and about 12 fF of wire.} 2200 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -430 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 2220 -400 0 1 {name=l142 lab=SP}
+C {lab_pin.sym} 2260 -370 0 0 {name=l143 lab=SPB}
+C {lab_pin.sym} 2260 -400 0 0 {name=l144 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -280 0 0 {name=MW1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 -310 0 0 {name=l145 lab=SPB}
+C {lab_pin.sym} 2220 -280 0 1 {name=l146 lab=SP}
+C {lab_pin.sym} 2260 -250 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 2260 -280 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -400 0 0 {name=MW4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 -430 0 0 {name=l149 lab=VDD}
+C {lab_pin.sym} 2420 -400 0 1 {name=l150 lab=SN}
+C {lab_pin.sym} 2460 -370 0 0 {name=l151 lab=SNB}
+C {lab_pin.sym} 2460 -400 0 0 {name=l152 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -280 0 0 {name=MW3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 -310 0 0 {name=l153 lab=SNB}
+C {lab_pin.sym} 2420 -280 0 1 {name=l154 lab=SN}
+C {lab_pin.sym} 2460 -250 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 2460 -280 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -400 0 0 {name=MO1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -430 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 2620 -400 0 1 {name=l158 lab=SNB}
+C {lab_pin.sym} 2660 -370 0 0 {name=l159 lab=OUT}
+C {lab_pin.sym} 2660 -400 0 0 {name=l160 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2640 -280 0 0 {name=MO2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 -310 0 0 {name=l161 lab=OUT}
+C {lab_pin.sym} 2620 -280 0 1 {name=l162 lab=SP}
+C {lab_pin.sym} 2660 -250 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 2660 -280 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -400 0 0 {name=MO3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2860 -430 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 2820 -400 0 1 {name=l166 lab=SPB}
+C {lab_pin.sym} 2860 -370 0 0 {name=l167 lab=OUTB}
+C {lab_pin.sym} 2860 -400 0 0 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -280 0 0 {name=MO4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2860 -310 0 0 {name=l169 lab=OUTB}
+C {lab_pin.sym} 2820 -280 0 1 {name=l170 lab=SN}
+C {lab_pin.sym} 2860 -250 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 2860 -280 0 0 {name=l172 lab=VSS}
+T {Keeper, holds OUT while CLKC is low and every driver is off} 2200 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MK2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -30 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 2220 0 0 1 {name=l174 lab=OUTB}
+C {lab_pin.sym} 2260 30 0 0 {name=l175 lab=OUT}
+C {lab_pin.sym} 2260 0 0 0 {name=l176 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 120 0 0 {name=MK1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 90 0 0 {name=l177 lab=OUT}
+C {lab_pin.sym} 2220 120 0 1 {name=l178 lab=OUTB}
+C {lab_pin.sym} 2260 150 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 2260 120 0 0 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 0 0 0 {name=MK4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 -30 0 0 {name=l181 lab=VDD}
+C {lab_pin.sym} 2420 0 0 1 {name=l182 lab=OUT}
+C {lab_pin.sym} 2460 30 0 0 {name=l183 lab=OUTB}
+C {lab_pin.sym} 2460 0 0 0 {name=l184 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 120 0 0 {name=MK3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 90 0 0 {name=l185 lab=OUTB}
+C {lab_pin.sym} 2420 120 0 1 {name=l186 lab=OUT}
+C {lab_pin.sym} 2460 150 0 0 {name=l187 lab=VSS}
+C {lab_pin.sym} 2460 120 0 0 {name=l188 lab=VSS}
