@@ -33,15 +33,15 @@ let sum_low = 0
 let k = 3
 while k <= 30
   meas tran tread when v(dvalid)=$&vh fall=$&k
-  meas tran c find code at=$&tread
+  meas tran code_read find code at=$&tread
   if k <= 14
-    let sum_high = sum_high + c
+    let sum_high = sum_high + code_read
   end
   if k >= 19
-    let sum_low = sum_low + c
+    let sum_low = sum_low + code_read
   end
   let conversion = k + 2
-  echo "code $&conversion $&c"
+  echo "code $&conversion $&code_read"
   let k = k + 1
 end
 let vin = v(vinp_src) - v(vinn_src)

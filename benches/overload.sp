@@ -27,11 +27,11 @@ let err_max = 0
 let k = 3
 while k <= 30
   meas tran tread when v(dvalid)=$&vh fall=$&k
-  meas tran c find code at=$&tread
+  meas tran code_read find code at=$&tread
   let conversion = k + 2
-  echo "code $&conversion $&c"
+  echo "code $&conversion $&code_read"
   if k >= 15
-    let err = abs(c - 127.5)
+    let err = abs(code_read - 127.5)
     if err > err_max
       let err_max = err
     end
