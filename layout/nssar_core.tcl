@@ -17,7 +17,6 @@ proc rect {layer x1 y1 x2 y2} {
 
 # geometry, um
 set gate_length 0.13
-set strip_pitch 0.51
 set diff_end 0.15
 set track_pitch 0.7
 set track_width 0.3
@@ -41,26 +40,36 @@ proc stack_m5_m3 {x y} {
 # ---------------------------------------------------------------------------------------------
 # devices
 
+# Strips 0.11 um from the gate; under 0.5 um the strips widen to 0.5 um (dogbone), 0.07 um
+# clear of the gate, so that the contact and its via fit.
+proc strip_pitch {width} {
+    if {$width < 0.5} { return 0.57 }
+    return 0.51
+}
+
 # One diffusion with vertical gates: strips holds the net of every source/drain strip from left
 # to right, gates the net of every gate between them. Pins are recorded, nothing is wired.
 proc chain {x y type width strips gates} {
-    global gate_length strip_pitch diff_end pins row_name
+    global gate_length diff_end pins row_name
     if {$type eq "n"} {
         set diff ndiff; set contact ndiffc
     } else {
         set diff pdiff; set contact pdiffc
     }
     set count [llength $gates]
+    set pitch [strip_pitch $width]
+    set strip_height [expr {max($width, 0.5)}]
     set x0 [expr {$x + $diff_end}]
-    set length [expr {2 * $diff_end + $count * $strip_pitch}]
+    set length [expr {2 * $diff_end + $count * $pitch}]
     rect $diff $x $y [expr {$x + $length}] [expr {$y + $width}]
 
     # source and drain strips
     set index 0
     foreach net $strips {
-        set xs [expr {$x0 + $index * $strip_pitch}]
-        rect $contact [expr {$xs - 0.08}] [expr {$y + 0.07}] [expr {$xs + 0.08}] [expr {$y + $width - 0.07}]
-        rect metal1 [expr {$xs - 0.13}] [expr {$y + 0.07}] [expr {$xs + 0.13}] [expr {$y + $width - 0.07}]
+        set xs [expr {$x0 + $index * $pitch}]
+        rect $diff [expr {$xs - 0.15}] $y [expr {$xs + 0.15}] [expr {$y + $strip_height}]
+        rect $contact [expr {$xs - 0.08}] [expr {$y + 0.07}] [expr {$xs + 0.08}] [expr {$y + $strip_height - 0.07}]
+        rect metal1 [expr {$xs - 0.13}] [expr {$y + 0.07}] [expr {$xs + 0.13}] [expr {$y + $strip_height - 0.07}]
         lappend pins [list $net $xs [expr {$y + 0.22}] sd $row_name]
         incr index
     }
@@ -69,14 +78,14 @@ proc chain {x y type width strips gates} {
     set index 0
     set previous ""
     foreach net $gates {
-        set xg [expr {$x0 + ($index + 0.5) * $strip_pitch}]
-        set top [expr {$y + $width}]
+        set xg [expr {$x0 + ($index + 0.5) * $pitch}]
+        set top [expr {$y + $strip_height}]
         rect poly [expr {$xg - $gate_length / 2}] [expr {$y - 0.18}] [expr {$xg + $gate_length / 2}] [expr {$top + 0.15}]
         rect poly [expr {$xg - 0.15}] [expr {$top + 0.15}] [expr {$xg + 0.15}] [expr {$top + 0.45}]
         rect polycont [expr {$xg - 0.08}] [expr {$top + 0.22}] [expr {$xg + 0.08}] [expr {$top + 0.38}]
         rect metal1 [expr {$xg - 0.155}] [expr {$top + 0.145}] [expr {$xg + 0.155}] [expr {$top + 0.455}]
         if {$net eq $previous} {
-            rect poly [expr {$xg - $strip_pitch}] [expr {$top + 0.15}] $xg [expr {$top + 0.45}]
+            rect poly [expr {$xg - $pitch}] [expr {$top + 0.15}] $xg [expr {$top + 0.45}]
         }
         lappend pins [list $net $xg [expr {$top + 0.3}] gate $row_name]
         set previous $net
@@ -144,8 +153,12 @@ set devices {
 
     {MN1    n 3   {LP P}       {LN}}
     {MN2    n 3   {LN Q}       {LP}}
-    {SETP   n 0.5 {SP VSS OUT VSS}   {LP SP OUTB}}
-    {SETN   n 0.5 {SN VSS OUTB VSS}  {LN SN OUT}}
+    {INVNP  n 0.5 {SP VSS SPB}  {LP SP}}
+    {INVNN  n 0.5 {SN VSS SNB}  {LN SN}}
+    {MO2    n 2   {OUT VSS}     {SP}}
+    {MO4    n 2   {OUTB VSS}    {SN}}
+    {MK1    n 0.15 {OUT VSS}    {OUTB}}
+    {MK3    n 0.15 {OUTB VSS}   {OUT}}
     {MEB1   n 0.5 {SB1 SB2 SB1} {CLKB CLKB}}
     {MEB2   n 0.5 {SB2 SB1 SB2} {CLKB CLKB}}
     {MEA    n 0.5 {SA1 SA2}    {CLKB}}
@@ -156,10 +169,12 @@ set devices {
     {RESETN p 1   {Q VDD LN}   {CLKC CLKC}}
     {MP1    p 3   {LP VDD}     {LN}}
     {MP2    p 3   {LN VDD}     {LP}}
-    {MV2    p 1   {SP VDD}     {LP}}
-    {MV4    p 1   {SN VDD}     {LN}}
-    {NORP   p 2   {VDD N1 OUT}  {SP OUTB}}
-    {NORN   p 2   {VDD N2 OUTB} {SN OUT}}
+    {INVPP  p 1   {SP VDD SPB}  {LP SP}}
+    {INVPN  p 1   {SN VDD SNB}  {LN SN}}
+    {MO1    p 2   {VDD OUT VDD}  {SNB SNB}}
+    {MO3    p 2   {VDD OUTB VDD} {SPB SPB}}
+    {MK2    p 0.3 {OUT VDD}     {OUTB}}
+    {MK4    p 0.3 {OUTB VDD}    {OUT}}
     {MI2    p 1   {VDD CLKB}   {CLKC}}
     {PDUMMY p 1   {VDD VDD}    {VDD}}
 
@@ -197,16 +212,16 @@ set rows {
                    {well VREFP NTAPR M17} gap 2.5 {well VDD M6/f NTAP}}}
     {input_lower  {PTAP DUMMY B2 B1 DUMMY DUMMY/f B2/f B1/f DUMMY/f PTAP}}
     {input_upper  {PTAP DUMMY B1 B2 A1 A2/f B1/f B2/f DUMMY/f PTAP}}
-    {latch_n      {PTAP MN1 SETP MEB1 MEA MEB2 SETN/f MN2/f MI1 NDUMMY PTAP}}
-    {latch_p      {{well VDD NTAP PDUMMY RESETP MP1 MV2 NORP NORN/f MV4/f MP2/f RESETN/f MI2 NTAP}}}
+    {latch_n      {PTAP MN1 INVNP MO2 MK1 MEB1 MEA MEB2 MK3/f MO4/f INVNN/f MN2/f MI1 NDUMMY PTAP}}
+    {latch_p      {{well VDD NTAP PDUMMY RESETP MP1 INVPP MO1 MK2 MK4/f MO3/f INVPN/f MP2/f RESETN/f MI2 NTAP}}}
 }
 
 # P and Q twins, for tracks that share a height
-set twins {P Q SA1 SA2 SB1 SB2 LP LN SP SN OUT OUTB DACP DACN INTP INTN}
+set twins {P Q SA1 SA2 SB1 SB2 LP LN SP SN SPB SNB OUT OUTB DACP DACN INTP INTN}
 
 # spines from the rows outward
-set spines_left  {DACP INTP P SA1 SB1 LP SP OUT VSS VDD CLKC SHARE RST}
-set spines_right {DACN INTN Q SA2 SB2 LN SN OUTB VSS VDD CLKB VREFP share_gate switch_drive
+set spines_left  {DACP INTP P SA1 SB1 LP SP SPB OUT VSS VDD CLKC SHARE RST}
+set spines_right {DACN INTN Q SA2 SB2 LN SN SNB OUTB VSS VDD CLKB VREFP share_gate switch_drive
                   boost_bottom boost_top share_buf share_n share_late_n RST_B}
 
 set ports {DACP DACN INTP INTN SHARE RST CLKC OUT VREFP VDD VSS}
@@ -224,11 +239,11 @@ foreach device $devices {
 }
 
 proc item_width {name} {
-    global spec strip_pitch diff_end
+    global spec diff_end
     set name [lindex [split $name /] 0]
     set entry $spec($name)
     if {[lindex $entry 0] eq "tap"} { return 0.3 }
-    return [expr {2 * $diff_end + [llength [lindex $entry 3]] * $strip_pitch}]
+    return [expr {2 * $diff_end + [llength [lindex $entry 3]] * [strip_pitch [lindex $entry 1]]}]
 }
 
 proc item_height {name} {
@@ -282,7 +297,7 @@ proc row_height {row} {
     set height 0
     foreach item [row_items $row] {
         if {[lindex $item 0] eq "device"} {
-            set height [expr {max($height, [item_height [lindex $item 1]])}]
+            set height [expr {max($height, [item_height [lindex $item 1]], 0.5)}]
         }
     }
     return $height
@@ -380,7 +395,7 @@ proc net_compare {a b} {
 }
 
 # twins next to each other so that mirrored channels stay mirrored
-set net_order {VSS VDD CLKC CLKB P Q SA1 SA2 SB1 SB2 LP LN SP SN OUT OUTB DACP DACN INTP INTN}
+set net_order {VSS VDD CLKC CLKB P Q SA1 SA2 SB1 SB2 LP LN SP SN SPB SNB OUT OUTB DACP DACN INTP INTN}
 
 proc spine_x {net side} {
     global spines_left spines_right spine_pitch block_half
