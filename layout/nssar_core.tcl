@@ -2,9 +2,9 @@
 #
 # Devices sit in rows, every gate has its own contact and every diffusion strip its own via.
 # Metal2 stubs run straight down from the strips and up from the gates into a channel of
-# horizontal Metal3 tracks, one track a net, and vertical Metal4 spines beside the rows join
-# a net's tracks. P-side nets keep to the left half and Q-side nets to the mirrored right half,
-# so a P track and its Q twin share one height. The MIMs sit above the rows and beside them.
+# horizontal Metal3 tracks, one track a net, and vertical Metal4 spines join a net's tracks.
+# P-side nets keep to the left half and Q-side nets to the mirrored right half, so a P track
+# and its Q twin share one height. The MIMs sit above the rows and beside them.
 
 set grid 0.005
 proc snap {value} { return [expr {round($value / $::grid) * $::grid}] }
@@ -219,10 +219,13 @@ set rows {
 # P and Q twins, for tracks that share a height
 set twins {P Q SA1 SA2 SB1 SB2 LP LN SP SN SPB SNB OUT OUTB DACP DACN INTP INTN}
 
-# spines from the rows outward
-set spines_left  {DACP INTP P SA1 SB1 LP SP SPB OUT VSS VDD CLKC SHARE RST}
-set spines_right {DACN INTN Q SA2 SB2 LN SN SNB OUTB VSS VDD CLKB VREFP share_gate switch_drive
-                  boost_bottom boost_top share_buf share_n share_late_n RST_B}
+# Latch and input nets keep short tracks: their spines run over the rows near their own
+# devices, mirrored for the twin. The rest run beside the rows, from the rows outward.
+set local_spines {P SA1 SB1 LP SP SPB OUT DACP}
+
+set spines_left  {INTP VSS VDD CLKC SHARE RST}
+set spines_right {INTN VSS VDD CLKB VREFP share_gate switch_drive boost_bottom boost_top
+                  share_buf share_n share_late_n RST_B}
 
 set ports {DACP DACN INTP INTN SHARE RST CLKC OUT VREFP VDD VSS}
 
@@ -398,7 +401,11 @@ proc net_compare {a b} {
 set net_order {VSS VDD CLKC CLKB P Q SA1 SA2 SB1 SB2 LP LN SP SN SPB SNB OUT OUTB DACP DACN INTP INTN}
 
 proc spine_x {net side} {
-    global spines_left spines_right spine_pitch block_half
+    global spines_left spines_right spine_pitch block_half local_x
+    if {[info exists local_x($net)]} {
+        if {($local_x($net) < 0) == ($side < 0)} { return $local_x($net) }
+        return ""
+    }
     if {$side < 0} {
         set index [lsearch -exact $spines_left $net]
     } else {
@@ -456,6 +463,27 @@ set dry_pins $pins
 set block_half 0
 foreach row $rows {
     set block_half [expr {max($block_half, [row_width [lindex $row 1]] / 2.0)}]
+}
+
+# local spines at the mean of the net's left-half pins, kept a spine pitch apart
+proc too_close {x taken} {
+    foreach other $taken {
+        if {abs($other - $x) < $::spine_pitch - 0.001} { return 1 }
+    }
+    return [expr {abs($x) < $::spine_pitch / 2.0}]
+}
+
+set taken {}
+foreach net $local_spines {
+    set xs {}
+    foreach pin $dry_pins {
+        if {[lindex $pin 0] eq $net && [lindex $pin 1] < 0} { lappend xs [lindex $pin 1] }
+    }
+    set x [expr {min(-0.5, round(20 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0)}]
+    while {[too_close $x $taken]} { set x [expr {$x - 0.05}] }
+    lappend taken $x
+    set local_x($net) $x
+    set local_x([twin_of $net]) [expr {-$x}]
 }
 
 # a net wired only within its diffusion needs no stub; port nets always get a spine
@@ -546,9 +574,9 @@ set rows_top $y
 # comparator integration caps and the booster cap, above the rows
 set mim_y [expr {$rows_top + 2.0}]
 set small_x [expr {$block_half - $c_small - 1.0}]
-mim [expr {-$small_x - $c_small}] $mim_y $c_small P VSS -1 [expr {$mim_y + 3.2}] [expr {$mim_y + 0.2}]
-mim $small_x $mim_y $c_small Q VSS 1 [expr {$mim_y + 3.2}] [expr {$mim_y + 0.2}]
-mim [expr {-$c_boost / 2}] $mim_y $c_boost boost_top boost_bottom 1 [expr {$mim_y + 6.0}] [expr {$mim_y + 5.0}]
+mim [expr {-$small_x - $c_small}] $mim_y $c_small P VSS 1 [expr {$mim_y + 3.2}] [expr {$mim_y + 0.2}]
+mim $small_x $mim_y $c_small Q VSS -1 [expr {$mim_y + 3.2}] [expr {$mim_y + 0.2}]
+mim [expr {-$c_boost / 2}] [expr {$mim_y + 1.0}] $c_boost boost_top boost_bottom 1 [expr {$mim_y + 7.0}] [expr {$mim_y + 6.0}]
 
 # C_INT a side, mirrored about the core's axis, plates out toward the rows
 set outer [expr {$block_half + 1.0 + [llength $spines_right] * $spine_pitch + 6.0}]
