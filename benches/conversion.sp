@@ -15,7 +15,9 @@ save vdd vinp_src vinn_src vrefp_src d7 d6 d5 d4 d3 d2 d1 d0 dvalid
 + xdut.xanalog.xbootp.gate xdut.xanalog.xbootn.gate xdut.xanalog.bpp8 xdut.xanalog.bpn8
 * XSPICE cuts trtol to 1 whenever A devices exist; ours are digital and set their own breakpoints
 set xtrtol=7
-tran 0.1n 2170n 0 uic
+* The step may grow to 0.4 ns between edges. At the default limit, the 0.1 ns print step, a 400 ns window
+* took 27% more timepoints and gave the same codes and integrator voltages within 1 uV.
+tran 0.4n 2170n 0 0.4n uic
 
 * code as a number, read at each DVALID falling edge
 meas tran vddm find v(vdd) at=2150n
