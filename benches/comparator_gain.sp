@@ -26,10 +26,11 @@ Vintp intp_src 0 {vref + cm_offset + polarity*vint/2}
 Vintn intn_src 0 {vref + cm_offset - polarity*vint/2}
 Rintp intp_src intp 2k
 Rintn intn_src intn 2k
-Cintp intp 0 5.4p
-Cintn intn 0 5.4p
+Vrefp vrefp_src 0 {vref}
+Rrefp vrefp_src vrefp 10
 
-Xdut dacp dacn intp intn clkc out vdd 0 nssar_comparator
+* C_INT is inside the core; share and integrator preset held off
+Xdut dacp dacn intp intn 0 0 clkc out vrefp vdd 0 nssar_core
 
 * next stage: the SAR register input
 Xreg reg_q reg_qn 0 out vdl vdl 0 sg13g2_dfrbp_1

@@ -1,4 +1,4 @@
-* nssar_comparator decision time at 1 mV through the converter's clock path and CMP load
+* nssar_core comparator decision time at 1 mV through the converter's clock path and CMP load
 
 .param dac_diff=1m
 .param period=3.125n
@@ -55,14 +55,14 @@ Rdacn dacn_src dacn 100
 Cdacp dacp 0 1.35p
 Cdacn dacn 0 1.35p
 
-* integrator at zero differential
+* integrator at zero differential; C_INT is inside the core
 Vint int_src 0 {vref}
 Rintp int_src intp 100
 Rintn int_src intn 100
-Cintp intp 0 5.4p
-Cintn intn 0 5.4p
+Vrefp vrefp_src 0 {vref}
+Rrefp vrefp_src vrefp 10
 
-Xdut dacp dacn intp intn clkc out vdd 0 nssar_comparator
+Xdut dacp dacn intp intn 0 0 clkc out vrefp vdd 0 nssar_core
 
 * CMP load: the twelve logic inputs that read it and the wire from the comparator
 Cwcmp out 0 12f

@@ -44,17 +44,13 @@ XDACN TOPN BPN8 BPN7 BPN6 BPN5 BPN4 BPN3 BPN2 BPN1 BPN0
 + DNN[8] DNN[7] DNN[6] DNN[5] DNN[4] DNN[3] DNN[2] DNN[1] DNN[0]
 + PRESET VREFP VREFN VDD VSS nssar_dac
 
-* passive integrator and comparator
-XINT TOPP TOPN INTP INTN SHARE INTRST VREFP VDD VSS nssar_integrator
-XCMP TOPP TOPN INTP INTN CLKC CMP VDD VSS nssar_comparator
+* drawn core: comparator and integrator network
+XCORE TOPP TOPN INTP INTN SHARE INTRST CLKC CMP VREFP VDD VSS nssar_core
 
 * Estimated wire loads to VSS. Metal2/3 routing is taken at 0.2 fF/um.
-* top plates: 40 um from the array's centre to the comparator and integrator
+* top plates: 40 um from the array's centre to the core
 CWTOPP TOPP VSS 8f
 CWTOPN TOPN VSS 8f
-* integrator plates: 30 um to the comparator's 4x pair
-CWINTP INTP VSS 6f
-CWINTN INTN VSS 6f
 * bottom plates: finger and driver to the bit's units, half the array span for the MSB
 CWBPP8 BPP8 VSS 20f
 CWBPN8 BPN8 VSS 20f
@@ -62,13 +58,13 @@ CWBPP7 BPP7 VSS 12f
 CWBPN7 BPN7 VSS 12f
 CWBPP6 BPP6 VSS 8f
 CWBPN6 BPN6 VSS 8f
-* comparator clock and decision: 60 um from the logic
+* comparator clock and decision: 60 um from the logic to the core
 CWCLKC CLKC VSS 12f
 CWCMP CMP VSS 12f
 * sampling controls span both arrays: 150 um each
 CWTRACK TRACK VSS 30f
 CWPRESET PRESET VSS 30f
-* share and integrator preset: 60 um
+* share and integrator preset: 60 um to the core
 CWSHARE SHARE VSS 12f
 CWINTRST INTRST VSS 12f
 * clock input: 50 um from the pin to the buffer
