@@ -1,6 +1,6 @@
 * nssar_core comparator decision time at 1 mV through the converter's clock path and CMP load
 
-.param dac_diff=1m
+.param dac_diff=1m dac_offset=0
 .param period=3.125n
 
 * supplies
@@ -46,10 +46,12 @@ Xcmpgate gclk phase vdl vdl 0 sg13g2_lgcp_1
 Xclkc clkc gclk vdl 0 sg13g2_buf_4
 Cwclkc clkc 0 12f
 
-* DAC top plates, +1 mV, then -1 mV, then +1 mV
+* DAC top plates about the balance point, +1 mV, then -1 mV, then +1 mV
 * Each step lands in the reset half of CLKC and settles for over 15 time constants before the next compare edge.
-Vdacp dacp_src 0 pwl(0 {vref + dac_diff/2} 5.3n {vref + dac_diff/2} 5.35n {vref - dac_diff/2} 11.55n {vref - dac_diff/2} 11.6n {vref + dac_diff/2})
-Vdacn dacn_src 0 pwl(0 {vref - dac_diff/2} 5.3n {vref - dac_diff/2} 5.35n {vref + dac_diff/2} 11.55n {vref + dac_diff/2} 11.6n {vref - dac_diff/2})
+Vdacp dacp_src 0 pwl(0 {vref + (dac_offset + dac_diff)/2} 5.3n {vref + (dac_offset + dac_diff)/2} 5.35n {vref + (dac_offset - dac_diff)/2}
++ 11.55n {vref + (dac_offset - dac_diff)/2} 11.6n {vref + (dac_offset + dac_diff)/2})
+Vdacn dacn_src 0 pwl(0 {vref - (dac_offset + dac_diff)/2} 5.3n {vref - (dac_offset + dac_diff)/2} 5.35n {vref - (dac_offset - dac_diff)/2}
++ 11.55n {vref - (dac_offset - dac_diff)/2} 11.6n {vref - (dac_offset + dac_diff)/2})
 Rdacp dacp_src dacp 100
 Rdacn dacn_src dacn 100
 Cdacp dacp 0 1.35p
@@ -80,7 +82,31 @@ Xl11 l11 vdl vdl vdl out vdl 0 sg13g2_a22oi_1
 Xl12 l12 out vdl 0 vdl 0 sg13g2_a21o_1
 
 .control
-tran 20p 16n
+* Balance point: the first decision after reset, bisected over +-8 mV to 0.06 mV. The drawn core's
+* offset is a figure of its own, so the decision time is taken 1 mV either side of it.
+alterparam dac_diff = 0
+let low = -8m
+let high = 8m
+let step = 0
+while step < 8
+  let trial = (low + high)/2
+  alterparam dac_offset = $&trial
+  reset
+  tran 20p 4.6n
+  if v(out)[length(v(out)) - 1] > v(vdd)[0]/2
+    let low = trial
+  else
+    let high = trial
+  end
+  destroy all
+  let step = step + 1
+end
+let balance = (low + high)/2
+let offset_mv = balance*1e3
+alterparam dac_offset = $&balance
+alterparam dac_diff = 1m
+reset
+tran 20p 18n
 
 * The 1st, 3rd and 5th rising CLK edges start a comparison. The 3rd sets OUT and the 5th clears it.
 let half = v(vdd)[0]/2
@@ -98,6 +124,7 @@ let clk_to_out_ns = clk_rise_delay*1e9
 print clk_to_out_ns
 let clk_to_out_ns = clk_fall_delay*1e9
 print clk_to_out_ns
+print offset_mv
 
 shell sh $ROOT/benches/cpu_time.sh
 .endc

@@ -21,6 +21,7 @@ set diff_end 0.15
 set track_pitch 0.7
 set track_width 0.3
 set spine_pitch 0.7
+set local_spine_gap 1.0
 set spine_width 0.3
 set device_gap 0.6
 
@@ -151,31 +152,30 @@ set devices {
     {B2     n 1   {Q SB2 VSS}  {INTN CLKC}}
     {DUMMY  n 1   {VSS VSS VSS} {VSS VSS}}
 
-    {MN1    n 3   {LP P}       {LN}}
-    {MN2    n 3   {LN Q}       {LP}}
-    {INVNP  n 0.5 {SP VSS SPB}  {LP SP}}
-    {INVNN  n 0.5 {SN VSS SNB}  {LN SN}}
+    {MN1    n 3   {P LP P LP P} {LN LN LN LN}}
+    {MN2    n 3   {Q LN Q LN Q} {LP LP LP LP}}
+    {INVNP  n 1   {SP VSS SPB}  {LP SP}}
+    {INVNN  n 1   {SN VSS SNB}  {LN SN}}
     {MO2    n 2   {OUT VSS}     {SP}}
     {MO4    n 2   {OUTB VSS}    {SN}}
     {MK1    n 0.15 {OUT VSS}    {OUTB}}
     {MK3    n 0.15 {OUTB VSS}   {OUT}}
-    {MEB1   n 0.5 {SB1 SB2 SB1} {CLKB CLKB}}
-    {MEB2   n 0.5 {SB2 SB1 SB2} {CLKB CLKB}}
+    {MEB    n 2   {SB1 SB2}    {CLKB}}
     {MEA    n 0.5 {SA1 SA2}    {CLKB}}
-    {MI1    n 0.5 {VSS CLKB}   {CLKC}}
+    {MI1    n 0.25 {VSS CLKB}  {CLKC}}
     {NDUMMY n 0.5 {VSS VSS}    {VSS}}
 
     {RESETP p 1   {P VDD LP}   {CLKC CLKC}}
     {RESETN p 1   {Q VDD LN}   {CLKC CLKC}}
-    {MP1    p 3   {LP VDD}     {LN}}
-    {MP2    p 3   {LN VDD}     {LP}}
-    {INVPP  p 1   {SP VDD SPB}  {LP SP}}
-    {INVPN  p 1   {SN VDD SNB}  {LN SN}}
-    {MO1    p 2   {VDD OUT VDD}  {SNB SNB}}
-    {MO3    p 2   {VDD OUTB VDD} {SPB SPB}}
+    {MP1    p 3   {VDD LP VDD LP VDD} {LN LN LN LN}}
+    {MP2    p 3   {VDD LN VDD LN VDD} {LP LP LP LP}}
+    {INVPP  p 2   {SP VDD SPB}  {LP SP}}
+    {INVPN  p 2   {SN VDD SNB}  {LN SN}}
+    {MO1    p 3   {VDD OUT VDD}  {SNB SNB}}
+    {MO3    p 3   {VDD OUTB VDD} {SPB SPB}}
     {MK2    p 0.3 {OUT VDD}     {OUTB}}
     {MK4    p 0.3 {OUTB VDD}    {OUT}}
-    {MI2    p 1   {VDD CLKB}   {CLKC}}
+    {MI2    p 0.5 {VDD CLKB}   {CLKC}}
     {PDUMMY p 1   {VDD VDD}    {VDD}}
 
     {M1     n 2   {INTP DACP INTP} {share_gate share_gate}}
@@ -205,26 +205,32 @@ set devices {
 # Rows from the bottom. A name ending in /f is drawn mirrored, "gap N" widens the spacing and
 # a list starting with "well" groups PMOS under one NWell tied to the net named.
 # The input rows hold the 1x and 4x units with their tails in series, common-centroid about
-# the core's centre with dummies at both ends.
+# the core's centre with dummies at both ends, and the tail equalizers on the axis. The cross
+# pairs of the latch meet on the axis too, so that their cross wiring stays short.
 set rows {
     {integrator_n {PTAP M1 gap 2 M10 START M16 SHAREN BUFN gap 2 M3/f PTAP}}
     {integrator_p {{well VDD NTAP M5 gap 1 M9 M13 SHAREP M21} gap 2.5 {well boost_top NTAPB M11 M12} gap 2.5
                    {well VREFP NTAPR M17} gap 2.5 {well VDD M6/f NTAP}}}
-    {input_lower  {PTAP DUMMY B2 B1 DUMMY DUMMY/f B2/f B1/f DUMMY/f PTAP}}
-    {input_upper  {PTAP DUMMY B1 B2 A1 A2/f B1/f B2/f DUMMY/f PTAP}}
-    {latch_n      {PTAP MN1 INVNP MO2 MK1 MEB1 MEA MEB2 MK3/f MO4/f INVNN/f MN2/f MI1 NDUMMY PTAP}}
-    {latch_p      {{well VDD NTAP PDUMMY RESETP MP1 INVPP MO1 MK2 MK4/f MO3/f INVPN/f MP2/f RESETN/f MI2 NTAP}}}
+    {input_lower  {PTAP DUMMY B2 B1 DUMMY MEB DUMMY/f B2/f B1/f DUMMY/f PTAP}}
+    {input_upper  {PTAP DUMMY B1 B2 A1 MEA A2/f B1/f B2/f DUMMY/f PTAP}}
+    {latch_n      {PTAP NDUMMY MI1 MK1 MO2 INVNP MN1/f MN2 INVNN/f MO4/f MK3/f MI1/f NDUMMY/f PTAP}}
+    {latch_p      {{well VDD NTAP PDUMMY MI2 MK2 MO1 INVPP RESETP MP1/f MP2 RESETN/f INVPN/f MO3/f MK4/f MI2/f PDUMMY/f NTAP}}}
 }
 
-# P and Q twins, for tracks that share a height
+# Twin nets. The comparator's offset follows any capacitance that one twin has and the other
+# lacks (0.3 fF on P alone moves it by about 8 mV at the DAC input), so every twin is wired as
+# the mirror image of the other. Twins that stay in their own half share a track height. Twins
+# that both cross the axis take two adjacent heights between VSS shields, so that each sees
+# the other on one side and a shield on the other.
 set twins {P Q SA1 SA2 SB1 SB2 LP LN SP SN SPB SNB OUT OUTB DACP DACN INTP INTN}
 
 # Latch and input nets keep short tracks: their spines run over the rows near their own
-# devices, mirrored for the twin. The rest run beside the rows, from the rows outward.
+# devices. The rest run beside the rows, from the rows outward, at mirrored places where the
+# comparator's nets pass.
 set local_spines {P SA1 SB1 LP SP SPB OUT DACP}
 
-set spines_left  {INTP VSS VDD CLKC SHARE RST}
-set spines_right {INTN VSS VDD CLKB VREFP share_gate switch_drive boost_bottom boost_top
+set spines_left  {INTP VSS VDD CLKC CLKB SHARE RST}
+set spines_right {INTN VSS VDD CLKC CLKB VREFP share_gate switch_drive boost_bottom boost_top
                   share_buf share_n share_late_n RST_B}
 
 set ports {DACP DACN INTP INTN SHARE RST CLKC OUT VREFP VDD VSS}
@@ -349,9 +355,22 @@ proc twin_of {net} {
     return [lindex $twins [expr {$index ^ 1}]]
 }
 
-# Tracks of one channel: a list of {net ...} sharing a height, each net on one side if shared.
-proc channel_tracks {channel_pins} {
-    global net_order
+# the half that a net's pins and spines keep to in a channel, or 0 if they cross the axis
+proc one_side {net extent} {
+    lassign $extent low high
+    foreach side [spine_sides $net] {
+        set low [expr {min($low, [spine_x $net $side])}]
+        set high [expr {max($high, [spine_x $net $side])}]
+    }
+    if {$high < 0} { return -1 }
+    if {$low > 0} { return 1 }
+    return 0
+}
+
+# Tracks of one channel, each a list of nets sharing a height. SHIELD is a VSS track. Of two
+# crossing twins the one nearer the row has shorter stubs, so alternate rows take them in turn,
+# and the crossing twins lie beyond every other track, whose stubs they would otherwise pass.
+proc channel_tracks {channel_pins {turn 0}} {
     array set extent {}
     foreach pin $channel_pins {
         lassign $pin net x
@@ -359,32 +378,31 @@ proc channel_tracks {channel_pins} {
         lassign $extent($net) low high
         set extent($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
-    set nets [lsort -command net_compare [array names extent]]
     set tracks {}
+    set crossing {}
     set done {}
-    foreach net $nets {
+    foreach net [lsort -command net_compare [array names extent]] {
         if {$net in $done} continue
         set twin [twin_of $net]
-        lassign $extent($net) low high
-        if {$twin ne "" && [info exists extent($twin)] && $high < -0.3 && [lindex $extent($twin) 0] > 0.3
-                && [pairable $net $twin]} {
-            lappend tracks [list $net $twin]
-            lappend done $net $twin
-        } elseif {$twin ne "" && [info exists extent($twin)] && $low > 0.3 && [lindex $extent($twin) 1] < -0.3
-                && [pairable $twin $net]} {
-            lappend tracks [list $twin $net]
-            lappend done $net $twin
-        } else {
+        if {$twin eq "" || ![info exists extent($twin)]} {
             lappend tracks [list $net]
             lappend done $net
+            continue
         }
+        set side [one_side $net $extent($net)]
+        if {$side != 0 && [one_side $twin $extent($twin)] == -$side} {
+            if {$side < 0} { lappend tracks [list $net $twin] } else { lappend tracks [list $twin $net] }
+        } else {
+            if {[lindex $crossing end] ne "SHIELD"} { lappend crossing SHIELD }
+            if {$turn} {
+                lappend crossing [list $twin] [list $net] SHIELD
+            } else {
+                lappend crossing [list $net] [list $twin] SHIELD
+            }
+        }
+        lappend done $net $twin
     }
-    return $tracks
-}
-
-# a left and a right net can share a height if neither reaches across to a spine
-proc pairable {left right} {
-    return [expr {1 ni [spine_sides $left] && -1 ni [spine_sides $right]}]
+    return [concat $tracks $crossing]
 }
 
 proc net_compare {a b} {
@@ -423,16 +441,28 @@ proc spine_sides {net} {
     return $sides
 }
 
-proc draw_track {net y xs} {
+# a track from its pins to the net's spines, or only to the spine of one side for a twin's half
+proc draw_track {net y xs {only ""}} {
     global track_width spine_points
+    set sides [spine_sides $net]
+    if {$only ne ""} { set sides [lsearch -all -inline -exact $sides $only] }
+    if {[llength $xs] == 0} {
+        foreach side $sides { lappend xs [spine_x $net $side] }
+    }
     set low [tcl::mathfunc::min {*}$xs]
     set high [tcl::mathfunc::max {*}$xs]
-    foreach side [spine_sides $net] {
+    foreach side $sides {
         set sx [spine_x $net $side]
         set low [expr {min($low, $sx)}]
         set high [expr {max($high, $sx)}]
         via via3 metal3 metal4 $sx $y
         lappend spine_points($net,$side) $y
+    }
+
+    # Metal3 area: a track whose pin sits under its spine is stretched both ways
+    if {$high - $low < 0.2} {
+        set low [expr {$low - 0.1}]
+        set high [expr {$high + 0.1}]
     }
     rect metal3 [expr {$low - 0.15}] [expr {$y - $track_width / 2}] [expr {$high + 0.15}] [expr {$y + $track_width / 2}]
     return [list $low $high]
@@ -468,7 +498,7 @@ foreach row $rows {
 # local spines at the mean of the net's left-half pins, kept a spine pitch apart
 proc too_close {x taken} {
     foreach other $taken {
-        if {abs($other - $x) < $::spine_pitch - 0.001} { return 1 }
+        if {abs($other - $x) < $::local_spine_gap - 0.001} { return 1 }
     }
     return [expr {abs($x) < $::spine_pitch / 2.0}]
 }
@@ -480,7 +510,13 @@ foreach net $local_spines {
         if {[lindex $pin 0] eq $net && [lindex $pin 1] < 0} { lappend xs [lindex $pin 1] }
     }
     set x [expr {min(-0.5, round(20 * [tcl::mathop::+ {*}$xs] / [llength $xs]) / 20.0)}]
-    while {[too_close $x $taken]} { set x [expr {$x - 0.05}] }
+    set step 0
+    set start $x
+    while {[too_close $x $taken] || $x > -0.5} {
+        incr step
+        set x [expr {$start + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.05}]
+    }
+    if {$x < -$block_half} { error "no room for the spine of $net" }
     lappend taken $x
     set local_x($net) $x
     set local_x([twin_of $net]) [expr {-$x}]
@@ -501,6 +537,9 @@ proc channel_of {pin_list row kind} {
     return $found
 }
 
+set row_names {}
+foreach row $rows { lappend row_names [lindex $row 0] }
+
 cellname rename (UNNAMED) nssar_core
 load nssar_core
 set painting 1
@@ -511,7 +550,8 @@ set row_base {}
 set row_top {}
 foreach row $rows {
     lassign $row row_name row_list
-    set sd_tracks [channel_tracks [channel_of $dry_pins $row_name sd]]
+    set turn [expr {[lsearch -exact $row_names $row_name] % 2}]
+    set sd_tracks [channel_tracks [channel_of $dry_pins $row_name sd] $turn]
     set y [expr {$y + 0.6 + [llength $sd_tracks] * $track_pitch}]
     draw_row $row_list $y
     set sd_pins [channel_of $pins $row_name sd]
@@ -522,6 +562,11 @@ foreach row $rows {
     set track_y [expr {$y - 0.6}]
     foreach track $sd_tracks {
         set ranges {}
+        if {$track eq "SHIELD"} {
+            draw_track VSS $track_y {}
+            set track_y [expr {$track_y - $track_pitch}]
+            continue
+        }
         foreach net $track {
             set xs {}
             foreach pin $sd_pins {
@@ -542,10 +587,15 @@ foreach row $rows {
 
     # gate channel above the row
     set gate_pins [channel_of $pins $row_name gate]
-    set gate_tracks [channel_tracks $gate_pins]
+    set gate_tracks [channel_tracks $gate_pins $turn]
     set track_y [expr {$y + $height + 1.0}]
     foreach track $gate_tracks {
         set ranges {}
+        if {$track eq "SHIELD"} {
+            draw_track VSS $track_y {}
+            set track_y [expr {$track_y + $track_pitch}]
+            continue
+        }
         foreach net $track {
             set xs {}
             foreach pin $gate_pins {
@@ -568,15 +618,19 @@ foreach row $rows {
 }
 set rows_top $y
 
+
 # ---------------------------------------------------------------------------------------------
 # MIMs
 
-# comparator integration caps and the booster cap, above the rows
+# comparator integration caps above the rows, mirrored
 set mim_y [expr {$rows_top + 2.0}]
 set small_x [expr {$block_half - $c_small - 1.0}]
 mim [expr {-$small_x - $c_small}] $mim_y $c_small P VSS 1 [expr {$mim_y + 3.2}] [expr {$mim_y + 0.2}]
 mim $small_x $mim_y $c_small Q VSS -1 [expr {$mim_y + 3.2}] [expr {$mim_y + 0.2}]
-mim [expr {-$c_boost / 2}] [expr {$mim_y + 1.0}] $c_boost boost_top boost_bottom 1 [expr {$mim_y + 7.0}] [expr {$mim_y + 6.0}]
+
+# share booster cap below the integrator rows, away from the comparator
+set boost_y [expr {-$c_boost - 3.0}]
+mim [expr {-$c_boost / 2}] $boost_y $c_boost boost_top boost_bottom 1 [expr {$boost_y + 6.0}] [expr {$boost_y + 5.0}]
 
 # C_INT a side, mirrored about the core's axis, plates out toward the rows
 set outer [expr {$block_half + 1.0 + [llength $spines_right] * $spine_pitch + 6.0}]
@@ -607,6 +661,7 @@ foreach key [array names spine_points] {
     set low [tcl::mathfunc::min {*}$spine_points($key)]
     set high [tcl::mathfunc::max {*}$spine_points($key)]
     if {$net in $ports} { set high [expr {max($high, $low + 2.0)}] }
+    if {$high - $low < 0.3} { set high [expr {$low + 0.3}] }
     rect metal4 [expr {$sx - $spine_width / 2}] [expr {$low - 0.15}] [expr {$sx + $spine_width / 2}] [expr {$high + 0.15}]
     set spine_end($net) [list $sx $high]
 }

@@ -102,29 +102,29 @@ C {lab_pin.sym} 1960 -480 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1920 -450 0 1 {name=l66 lab=CLKC}
 C {lab_pin.sym} 1960 -420 0 0 {name=l67 lab=LN}
 C {lab_pin.sym} 1960 -450 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -300 0 0 {name=MP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -300 0 0 {name=MP1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 -330 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 1320 -300 0 1 {name=l70 lab=LN}
 C {lab_pin.sym} 1360 -270 0 0 {name=l71 lab=LP}
 C {lab_pin.sym} 1360 -300 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -300 0 0 {name=MP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -300 0 0 {name=MP2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1560 -330 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1520 -300 0 1 {name=l74 lab=LP}
 C {lab_pin.sym} 1560 -270 0 0 {name=l75 lab=LN}
 C {lab_pin.sym} 1560 -300 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -150 0 0 {name=MN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -150 0 0 {name=MN1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 -180 0 0 {name=l77 lab=LP}
 C {lab_pin.sym} 1320 -150 0 1 {name=l78 lab=LN}
 C {lab_pin.sym} 1360 -120 0 0 {name=l79 lab=P}
 C {lab_pin.sym} 1360 -150 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -150 0 0 {name=MN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -150 0 0 {name=MN2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 -180 0 0 {name=l81 lab=LN}
 C {lab_pin.sym} 1520 -150 0 1 {name=l82 lab=LP}
 C {lab_pin.sym} 1560 -120 0 0 {name=l83 lab=Q}
 C {lab_pin.sym} 1560 -150 0 0 {name=l84 lab=VSS}
-T {The latch regenerates in subthreshold at ss_cold,
-so cross pairs wider than 3u no longer help
-and only cost energy.} 1740 -300 0 0 0.2 0.2 {}
+T {The latch regenerates in subthreshold at ss_cold. The drawn core puts
+about 20 fF of wiring on LP and LN, so the cross pairs are 12u: at 3u the
+decision took 2.3 ns from CLKC at ss_cold, extracted.} 1740 -300 0 0 0.2 0.2 {}
 T {Reset clock} 1300 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 100 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 70 0 0 {name=l85 lab=VDD}
@@ -137,22 +137,22 @@ C {lab_pin.sym} 1320 200 0 1 {name=l90 lab=CLKC}
 C {lab_pin.sym} 1360 230 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1360 200 0 0 {name=l92 lab=VSS}
 T {Output inverters} 1600 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 100 0 0 {name=MV2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 100 0 0 {name=MV2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 70 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1620 100 0 1 {name=l94 lab=LP}
 C {lab_pin.sym} 1660 130 0 0 {name=l95 lab=SP}
 C {lab_pin.sym} 1660 100 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 200 0 0 {name=MV1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 200 0 0 {name=MV1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 170 0 0 {name=l97 lab=SP}
 C {lab_pin.sym} 1620 200 0 1 {name=l98 lab=LP}
 C {lab_pin.sym} 1660 230 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1660 200 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 100 0 0 {name=MV4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1840 100 0 0 {name=MV4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 70 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1820 100 0 1 {name=l102 lab=LN}
 C {lab_pin.sym} 1860 130 0 0 {name=l103 lab=SN}
 C {lab_pin.sym} 1860 100 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 200 0 0 {name=MV3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 200 0 0 {name=MV3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 170 0 0 {name=l105 lab=SN}
 C {lab_pin.sym} 1820 200 0 1 {name=l106 lab=LN}
 C {lab_pin.sym} 1860 230 0 0 {name=l107 lab=VSS}
@@ -161,28 +161,29 @@ T {The inverters isolate LP and LN from the state-dependent load of the output s
 An SR latch on them biased the next decision enough to flip it at 1 mV.} 1600 270 0 0 0.2 0.2 {}
 T {Output driver} 2200 -560 0 0 0.3 0.3 {}
 T {SP pulls OUT down and, through SPB, OUTB up, and SN the reverse. Both drive together, so neither edge waits
-for a stacked PMOS. CMP carries twelve logic inputs and about 12 fF of wire.} 2200 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+for a stacked PMOS. CMP carries twelve logic inputs and about 12 fF of wire. The rising edge has one more
+inverter, so its PMOS and the inverters are twice the first sizes.} 2200 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -400 0 0 {name=MW2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -430 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 2220 -400 0 1 {name=l142 lab=SP}
 C {lab_pin.sym} 2260 -370 0 0 {name=l143 lab=SPB}
 C {lab_pin.sym} 2260 -400 0 0 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -280 0 0 {name=MW1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -280 0 0 {name=MW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -310 0 0 {name=l145 lab=SPB}
 C {lab_pin.sym} 2220 -280 0 1 {name=l146 lab=SP}
 C {lab_pin.sym} 2260 -250 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 2260 -280 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -400 0 0 {name=MW4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -400 0 0 {name=MW4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 -430 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 2420 -400 0 1 {name=l150 lab=SN}
 C {lab_pin.sym} 2460 -370 0 0 {name=l151 lab=SNB}
 C {lab_pin.sym} 2460 -400 0 0 {name=l152 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -280 0 0 {name=MW3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -280 0 0 {name=MW3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2460 -310 0 0 {name=l153 lab=SNB}
 C {lab_pin.sym} 2420 -280 0 1 {name=l154 lab=SN}
 C {lab_pin.sym} 2460 -250 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 2460 -280 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -400 0 0 {name=MO1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -400 0 0 {name=MO1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2660 -430 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 2620 -400 0 1 {name=l158 lab=SNB}
 C {lab_pin.sym} 2660 -370 0 0 {name=l159 lab=OUT}
@@ -192,7 +193,7 @@ C {lab_pin.sym} 2660 -310 0 0 {name=l161 lab=OUT}
 C {lab_pin.sym} 2620 -280 0 1 {name=l162 lab=SP}
 C {lab_pin.sym} 2660 -250 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 2660 -280 0 0 {name=l164 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -400 0 0 {name=MO3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -400 0 0 {name=MO3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 -430 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 2820 -400 0 1 {name=l166 lab=SPB}
 C {lab_pin.sym} 2860 -370 0 0 {name=l167 lab=OUTB}
