@@ -1,113 +1,386 @@
-* nssar_comparator relative gain at the balance point
+* nssar_comparator relative gain as the slope between two balance points
 
-* The search sets trial_gain, and the DAC pair gets minus trial_gain times the integrator differential.
-.param trial_gain=4 polarity=1 cm_offset=0
+* common_mode_pairs = 1 adds the pairs with the integrator common mode 50 mV high and low;
+* small_vint > 0 adds a pair at that integrator input, which then gives the offset;
+* each balance point is bracketed to resolution times the integrator input
+.param common_mode_pairs=1
+.param small_vint=0
+.param resolution=0.02
+
+.option noopiter
+.csparam vint = {vint}
+.csparam vref = {vref}
+.csparam supply = {vdd}
+.csparam common_mode_pairs = {common_mode_pairs}
+.csparam small_vint = {small_vint}
+.csparam resolution_share = {resolution}
+
+* comparator and its integrator load (C_INT)
+* The comparator comes first so that it draws the same mismatch in every deck of a sample.
+Xdut dacp dacn intp intn clkc out vdd 0 nssar_comparator
+Cintp intp 0 5.4p
+Cintn intn 0 5.4p
 
 * supplies
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 
-* clock through a kit buffer
+* compare clock through the converter's CLKC driver and wire
+* The offset moves by a few mV under mismatch with the CLKC edge, so the edge must be the converter's.
 Vclk clk 0 pulse(0 {vdd} 0.3n 50p 50p 3.075n 6.25n)
 Rclk clk clkin 50
-Xclk clkc clkin vdl 0 sg13g2_buf_8
+Xclkc clkc clkin vdl 0 sg13g2_buf_4
+Cwclkc clkc 0 12f
 
-* DAC top plates
+* DAC top plates, set from the control section
 * The top plate floats during a comparison, so the source is slow next to the decision and the kickback stays on the plate.
-Vdacp dacp_src 0 {vref - trial_gain*polarity*vint/2}
-Vdacn dacn_src 0 {vref + trial_gain*polarity*vint/2}
+Vdacp dacp_src 0 {vref}
+Vdacn dacn_src 0 {vref}
 Rdacp dacp_src dacp 2k
 Rdacn dacn_src dacn 2k
 Cdacp dacp 0 1.35p
 Cdacn dacn 0 1.35p
 
-* integrator
-Vintp intp_src 0 {vref + cm_offset + polarity*vint/2}
-Vintn intn_src 0 {vref + cm_offset - polarity*vint/2}
+* integrator plates, set from the control section
+Vintp intp_src 0 {vref}
+Vintn intn_src 0 {vref}
 Rintp intp_src intp 2k
 Rintn intn_src intn 2k
-Cintp intp 0 5.4p
-Cintn intn 0 5.4p
-
-Xdut dacp dacn intp intn clkc out vdd 0 nssar_comparator
 
 * next stage: the SAR register input
 Xreg reg_q reg_qn 0 out vdl vdl 0 sg13g2_dfrbp_1
 
 .control
-* searches: integrator polarity and common-mode offset
-let search_polarity = vector(4)
-let search_cm_offset = vector(4)
-let search_polarity[0] = 1
-let search_polarity[1] = -1
-let search_polarity[2] = 1
-let search_polarity[3] = 1
-let search_cm_offset[0] = 0
-let search_cm_offset[1] = 0
-let search_cm_offset[2] = 0.05
-let search_cm_offset[3] = -0.05
-let balance = vector(4)
+* latch and output-buffer nets inside the comparator, to change along with the DUT line
+set latch_p = xdut.lp
+set latch_n = xdut.ln
+set buffer_p = xdut.sp
+set buffer_n = xdut.sn
 
-* bisection on the trial gain, one comparison a step
-* OUT = 1 means (V_DACN - V_DACP) + G (V_INTN - V_INTP) > 0, that is trial_gain > G for a positive integrator input.
-let k = 0
-while k < 4
-  let polarity_now = search_polarity[k]
-  let cm_offset_now = search_cm_offset[k]
-  alterparam polarity = $&polarity_now
-  alterparam cm_offset = $&cm_offset_now
-  let low = 0
-  let high = 8
+* balance points: integrator input and common-mode offset, in pairs of opposite polarity
+let int_input = 0*vector(8)
+let cm_offset = 0*vector(8)
+let balance = 0*vector(8)
+let points = 2
+let int_input[0] = vint
+let int_input[1] = -vint
+let small_pair = -1
+if small_vint > 0
+  let small_pair = points/2
+  let int_input[points] = small_vint
+  let int_input[points + 1] = -small_vint
+  let points = points + 2
+end
+let cm_pair = -1
+if common_mode_pairs > 0
+  let cm_pair = points/2
+  let int_input[points] = vint
+  let int_input[points + 1] = -vint
+  let int_input[points + 2] = vint
+  let int_input[points + 3] = -vint
+  let cm_offset[points] = 0.05
+  let cm_offset[points + 1] = 0.05
+  let cm_offset[points + 2] = -0.05
+  let cm_offset[points + 3] = -0.05
+  let points = points + 4
+end
+
+let half = supply/2
+let full_stop = 3.3n
+let stop_time = full_stop
+let linear_limit = 0.25*supply
+let slope = 0
+let threshold = 0
+let offset = 0
+let gain_guess = 4
+let failures = 0
+let comparisons = 0
+let estimate = 0
+let decision = 0
+let decided = 0
+let decision_at = 0
+let linear = 0
+let side = 0
+let previous_side = 0
+let previous_d = 0
+let previous_estimate = 0
+let previous_linear = 0
+let previous_mode = 0
+let mode = 0
+let low_estimate = 0
+let high_estimate = 0
+let low_linear = 0
+let high_linear = 0
+let next = 0
+let energy_per_comparison_fj = 0
+
+* Each search brackets the balance point between DAC differentials that gave opposite decisions.
+* OUT = 1 means that the DAC differential d = V(DACP) - V(DACN) lies below the balance point.
+* The latch differential halfway down its swing is linear in d near balance and guides the trials:
+* across the bracket, or along the slope from the last trial, each placed just past the estimate so
+* that the bracket closes from the other side. Output-stage mismatch moves the decision away from
+* the zero of this estimate, so each search learns the estimate's value at the decision for the next.
+* A guided trial that fails to cross is followed by steps that double until one crosses.
+let p = 0
+while p < points
+  * A resolution of 2 % keeps G within 0.25 %. The range covers a DAC-input offset of 250 mV
+  * (5.5 sigma of the 46 mV seen under mismatch at ss_cold) plus the integrator input at G = 4.4.
+  let amplitude = abs(int_input[p])
+  let resolution = resolution_share*amplitude
+  let range = 0.25 + 4.4*amplitude
+  let int_p = vref + cm_offset[p] + int_input[p]/2
+  let int_n = vref + cm_offset[p] - int_input[p]/2
+  alter @vintp[dc] = $&int_p
+  alter @vintn[dc] = $&int_n
+  let low = -range
+  let high = range
+  let low_seen = 0
+  let high_seen = 0
+  let d = -gain_guess*int_input[p] + offset
+  let jump = 0.002
+  let walk = 4*resolution
+  let have_previous = 0
+  let mode = 0
   let step = 0
-  while step < 12
-    let gain = (low + high)/2
-    alterparam trial_gain = $&gain
-    reset
-    tran 20p 3.6n
-    let decision = v(out)[length(v(out)) - 1]
-    let threshold = v(vdd)[0]/2
-    let vint_sign = v(intp)[0] - v(intn)[0]
-    if vint_sign > 0
-      if decision > threshold
-        let high = gain
-      else
-        let low = gain
+  while step < 20
+    let dac_p = vref + d/2
+    let dac_n = vref - d/2
+    alter @vdacp[dc] = $&dac_p
+    alter @vdacn[dc] = $&dac_n
+
+    * one comparison, run again in full if it had not settled by the short stop time
+    let attempt = 0
+    while attempt < 2
+      tran 20p $&stop_time
+      let latch_diff = v($latch_p) - v($latch_n)
+      let latch_cm = (v($latch_p) + v($latch_n))/2
+      let buffers = v($buffer_p) + v($buffer_n)
+      meas tran latch_mid find latch_diff when latch_cm=$&half fall=1
+      let last = length(v(out)) - 1
+      let estimate = latch_mid
+      let decision = v(out)[last]
+      let decided = 0
+      if v($buffer_n)[last] > half
+        if decision > half
+          let decided = 1
+        end
       end
+      if v($buffer_p)[last] > half
+        if decision < half
+          let decided = 1
+        end
+      end
+      if decided = 1
+        meas tran buffers_up when buffers=$&half rise=1
+        let decision_at = buffers_up
+      end
+      destroy all
+      let comparisons = comparisons + 1
+      if decided = 1
+        if stop_time = full_stop
+          let stop_time = decision_at + 0.7n
+          if stop_time > full_stop
+            let stop_time = full_stop
+          end
+        end
+        break
+      end
+      let stop_time = full_stop
+      let attempt = attempt + 1
+    end
+    if decided = 0
+      let failures = failures + 1
+      break
+    end
+
+    let linear = 0
+    if abs(estimate) < linear_limit
+      let linear = 1
+    end
+    let side = 0
+    if decision > half
+      let side = 1
+      let low = d
+      let low_seen = 1
+      let low_estimate = estimate
+      let low_linear = linear
     else
-      if decision > threshold
-        let low = gain
-      else
-        let high = gain
+      let high = d
+      let high_seen = 1
+      let high_estimate = estimate
+      let high_linear = linear
+    end
+    let step = step + 1
+    if high - low <= resolution
+      break
+    end
+
+    * slope of the estimate from two trials in its linear range
+    if have_previous = 1
+      if linear = 1
+        if previous_linear = 1
+          if abs(d - previous_d) > 1e-7
+            let slope_now = (estimate - previous_estimate)/(d - previous_d)
+            if slope_now < 0
+              let slope = slope_now
+            end
+          end
+        end
       end
     end
-    destroy all
-    let step = step + 1
+
+    * a guided trial or a step that stayed on its side
+    let missed = 0
+    if have_previous = 1
+      if side = previous_side
+        if previous_mode > 0
+          let missed = 1
+        end
+      end
+    end
+    if side ne previous_side
+      let walk = 4*resolution
+    end
+
+    * next trial
+    let next = (low + high)/2
+    let mode = 0
+    if missed = 1
+      if low_seen = 0
+        let mode = 2
+      end
+      if high_seen = 0
+        let mode = 2
+      end
+      if high - low > 8*resolution
+        let mode = 2
+      end
+      if mode = 2
+        if side = 1
+          let next = d + walk
+        else
+          let next = d - walk
+        end
+        let walk = 2*walk
+      end
+    else
+      if low_seen = 1
+        if high_seen = 1
+          if low_linear = 1
+            if high_linear = 1
+              let next = low + (high - low)*(low_estimate - threshold)/(low_estimate - high_estimate)
+              let mode = 1
+            end
+          end
+        end
+      end
+      if mode = 0
+        if linear = 1
+          if slope < 0
+            let next = d - (estimate - threshold)/slope
+            let mode = 1
+          end
+        end
+      end
+      if mode = 0
+        if low_seen = 0
+          let next = d - jump
+          let jump = 2*jump
+        end
+        if high_seen = 0
+          let next = d + jump
+          let jump = 2*jump
+        end
+      end
+      if mode = 1
+        if side = 1
+          let next = next + 0.4*resolution
+        else
+          let next = next - 0.4*resolution
+        end
+      end
+    end
+    if next <= low
+      let next = (low + high)/2
+      let mode = 0
+    end
+    if next >= high
+      let next = (low + high)/2
+      let mode = 0
+    end
+    let previous_d = d
+    let previous_estimate = estimate
+    let previous_linear = linear
+    let previous_side = side
+    let previous_mode = mode
+    let have_previous = 1
+    let d = next
   end
-  let balance[k] = (low + high)/2
-  let k = k + 1
+
+  * Both ends of the bracket must come from decisions, or the balance point lies outside the range.
+  if high - low > resolution
+    let failures = failures + 1
+  end
+  if low_seen = 0
+    let failures = failures + 1
+  end
+  if high_seen = 0
+    let failures = failures + 1
+  end
+  if low_linear = 1
+    if high_linear = 1
+      let threshold = (low_estimate + high_estimate)/2
+    end
+  end
+  let balance[p] = (low + high)/2
+  if p % 2 = 1
+    let offset = (balance[p] + balance[p - 1])/2
+    let gain_guess = (balance[p] - balance[p - 1])/(2*amplitude)
+  else
+    let offset = balance[p] + gain_guess*int_input[p]
+  end
+  let p = p + 1
 end
 
 * energy of one comparison from VDD, reset included
-alterparam trial_gain = 0
-alterparam polarity = 1
-alterparam cm_offset = 0
-reset
-tran 20p 6.6n
-let charge = integ(i(Vdd))
-let energy_per_comparison_fj = -charge[length(charge) - 1]*v(vdd)[0]*1e15
-
-let relative_gain = balance[0]
-print relative_gain
-let relative_gain = balance[1]
-print relative_gain
-let relative_gain_cm_high = balance[2]
-print relative_gain_cm_high
-let relative_gain_cm_low = balance[3]
-print relative_gain_cm_low
-print energy_per_comparison_fj
+if common_mode_pairs > 0
+  let dac_p = vref
+  alter @vdacp[dc] = $&dac_p
+  alter @vdacn[dc] = $&dac_p
+  let int_p = vref + vint/2
+  let int_n = vref - vint/2
+  alter @vintp[dc] = $&int_p
+  alter @vintn[dc] = $&int_n
+  tran 20p 6.6n
+  let charge = integ(i(Vdd))
+  let energy_per_comparison_fj = -charge[length(charge) - 1]*supply*1e15
+  destroy all
+end
 
 * CPU time of this process from /proc, in 10 ms ticks
 shell sh $ROOT/benches/cpu_time.sh
+
+* G of a pair is the slope (b(-v) - b(+v))/(2v), and its offset the mean of b(+v) and b(-v)
+if failures > 0
+  echo "comparator_gain: $&failures searches did not bracket a balance point within the range"
+else
+  let relative_gain = (balance[1] - balance[0])/(2*vint)
+  let offset_mv = 1000*(balance[0] + balance[1])/2
+  print relative_gain
+  if small_pair > 0
+    let first = 2*small_pair
+    let relative_gain = (balance[first + 1] - balance[first])/(2*small_vint)
+    let offset_mv = 1000*(balance[first] + balance[first + 1])/2
+    print relative_gain
+  end
+  print offset_mv comparisons
+  if cm_pair > 0
+    let first = 2*cm_pair
+    let relative_gain_cm_high = (balance[first + 1] - balance[first])/(2*vint)
+    let relative_gain_cm_low = (balance[first + 3] - balance[first + 2])/(2*vint)
+    print relative_gain_cm_high relative_gain_cm_low energy_per_comparison_fj
+  end
+end
 .endc
 
 .end

@@ -1,0 +1,84 @@
+* nssar_comparator decision time at 1 mV either side of its offset
+
+* dac_offset is the DAC-input offset from comparator_gain (mean of its two balance points). The trial sits
+* 1 mV below it (side = -1, OUT rises) or above it (side = 1, OUT falls), and OUT starts at the other level.
+.param dac_offset=0
+.param overdrive=1m
+.param side=-1
+.param out_start=0
+
+* comparator and its integrator load (C_INT)
+* The comparator comes first so that it draws the same mismatch as in comparator_gain.
+Xdut dacp dacn intp intn clkc out vdd 0 nssar_comparator
+Cintp intp 0 5.4p
+Cintn intn 0 5.4p
+
+* supplies
+Vdd vdd 0 {vdd}
+Vdl vdl 0 {vdd}
+
+* compare clock through the converter's CLKC driver and wire, as in comparator_gain
+Vclk clk 0 pulse(0 {vdd} 0.3n 50p 50p 3.075n 6.25n)
+Rclk clk clkin 50
+Xclkc clkc clkin vdl 0 sg13g2_buf_4
+Cwclkc clkc 0 12f
+
+* DAC top plates and integrator plates, as in comparator_gain
+Vdacp dacp_src 0 {vref + (dac_offset + side*overdrive)/2}
+Vdacn dacn_src 0 {vref - (dac_offset + side*overdrive)/2}
+Rdacp dacp_src dacp 2k
+Rdacn dacn_src dacn 2k
+Cdacp dacp 0 1.35p
+Cdacn dacn 0 1.35p
+Vintp intp_src 0 {vref}
+Vintn intn_src 0 {vref}
+Rintp intp_src intp 2k
+Rintn intn_src intn 2k
+
+* CMP load: the twelve logic inputs that read it and the wire from the comparator
+Cwcmp out 0 12f
+Xl1 l1 out vdl 0 sg13g2_inv_1
+Xl2 l2 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl3 l3 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl4 l4 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl5 l5 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl6 l6 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl7 l7 out vdl vdl vdl 0 sg13g2_o21ai_1
+Xl8 l8 out vdl vdl 0 sg13g2_nand2_1
+Xl9 l9 out 0 0 0 vdl 0 sg13g2_nor4_1
+Xl10 l10 out vdl vdl vdl vdl 0 sg13g2_and4_1
+Xl11 l11 vdl vdl vdl out vdl 0 sg13g2_a22oi_1
+Xl12 l12 out vdl 0 vdl 0 sg13g2_a21o_1
+
+* OUT starts at the level that the decision leaves
+.ic v(out)={out_start}
+
+.csparam supply = {vdd}
+
+.control
+save clkc out
+let half = supply/2
+let rise_time = 0
+
+* below the offset, OUT rises
+tran 20p 3.3n
+meas tran rise_delay trig v(clkc) val=$&half rise=1 targ v(out) val=$&half rise=1
+let rise_time = rise_delay
+destroy all
+
+* above the offset, OUT falls
+alterparam side = 1
+alterparam out_start = $&supply
+reset
+tran 20p 3.3n
+meas tran fall_delay trig v(clkc) val=$&half rise=1 targ v(out) val=$&half fall=1
+
+* CPU time of this process from /proc, in 10 ms ticks
+shell sh $ROOT/benches/cpu_time.sh
+let decision_time_ns = rise_time*1e9
+print decision_time_ns
+let decision_time_ns = fall_delay*1e9
+print decision_time_ns
+.endc
+
+.end
