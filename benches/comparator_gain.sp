@@ -155,6 +155,9 @@ while p < points
       let latch_diff = v($latch_p) - v($latch_n)
       let latch_cm = (v($latch_p) + v($latch_n))/2
       let buffers = v($buffer_p) + v($buffer_n)
+      * With a weak integrator pair the latch common mode can stay above half the supply; the
+      * trial then has no estimate, and the search falls back to steps and halving.
+      let latch_mid = 2*supply
       meas tran latch_mid find latch_diff when latch_cm=$&half fall=1
       let last = length(v(out)) - 1
       let estimate = latch_mid
