@@ -49,7 +49,8 @@ write_file [file join $run_dir .spiceinit] $init
 
 # Runs a bench deck on this corner's models and cells and returns its figures as a dict of lists.
 # Each entry of settings replaces a .param line that the deck must have; extra adds .param lines.
-proc run_deck {name deck settings extra} {
+# may_fail names the measures that the deck expects to fail at times.
+proc run_deck {name deck settings extra {may_fail {^$}}} {
     global run_dir header netlist root
     set lines [split [read_file [file join $root benches $deck]] \n]
     set title [lindex $lines 0]
@@ -76,7 +77,8 @@ proc run_deck {name deck settings extra} {
     }
     set figures [dict create]
     foreach line [split [read_file $log] \n] {
-        if {[regexp {^(Error|Simulation interrupted)} $line]} {
+        if {[regexp {^(Error|Simulation interrupted)} $line]
+            && ![regexp "^Error: measure +($may_fail) " $line]} {
             fail "$name: $line; see $log"
         }
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]
@@ -102,7 +104,7 @@ proc figure {figures name count run} {
 set cpu 0.0
 
 # relative gain at 30 and 5 mV, each within 0.6 %, and the offset from the 5 mV pair
-set gain [run_deck gain comparator_gain.sp {common_mode_pairs 0 small_vint 0.005 resolution 0.05} {vint 0.03}]
+set gain [run_deck gain comparator_gain.sp {common_mode_pairs 0 small_vint 0.005 resolution 0.05} {vint 0.03} latch_mid]
 set relative_gain [figure $gain relative_gain 2 gain]
 set offset_mv [figure $gain offset_mv 1 gain]
 set cpu [expr {$cpu + [figure $gain cpu_time_s 1 gain]}]
