@@ -123,11 +123,11 @@ let energy_per_comparison_fj = 0
 * A guided trial that fails to cross is followed by steps that double until one crosses.
 let p = 0
 while p < points
-  * A resolution of 2 % keeps G within 0.25 %. The range covers a DAC-input offset of 250 mV
-  * (5.5 sigma of the 46 mV seen under mismatch at ss_cold) plus the integrator input at G = 4.4.
+  * A resolution of 2 % keeps G within 0.25 %. The range covers a DAC-input offset of 300 mV
+  * (5.5 sigma of the 54 mV seen under mismatch at ss_hot) plus the integrator input at G = 4.4.
   let amplitude = abs(int_input[p])
   let resolution = resolution_share*amplitude
-  let range = 0.25 + 4.4*amplitude
+  let range = 0.3 + 4.4*amplitude
   let int_p = vref + cm_offset[p] + int_input[p]/2
   let int_n = vref + cm_offset[p] - int_input[p]/2
   alter @vintp[dc] = $&int_p
