@@ -103,9 +103,9 @@ proc figure {figures name count run} {
 
 set cpu 0.0
 
-# relative gain at 30 and 5 mV, each within 0.6 %, and the offset from the 5 mV pair
-set gain [run_deck gain comparator_gain.sp {common_mode_pairs 0 small_vint 0.005 resolution 0.05} {vint 0.03} latch_mid]
-set relative_gain [figure $gain relative_gain 2 gain]
+# relative gain and offset from the balance points at +-5 mV, one pair to keep a sample within 30 s
+set gain [run_deck gain comparator_gain.sp {common_mode_pairs 0 small_vint 0 resolution 0.05} {vint 0.005} latch_mid]
+set relative_gain [figure $gain relative_gain 1 gain]
 set offset_mv [figure $gain offset_mv 1 gain]
 set cpu [expr {$cpu + [figure $gain cpu_time_s 1 gain]}]
 
