@@ -42,23 +42,31 @@ proc stack_m5_m3 {x y} {
 # devices
 
 # Strips 0.11 um from the gate; under 0.5 um the strips widen to 0.5 um (dogbone), 0.07 um
-# clear of the gate, so that the contact and its via fit.
-proc strip_pitch {width} {
-    if {$width < 0.5} { return 0.57 }
-    return 0.51
+# clear of the gate, so that the contact and its via fit. The thick-oxide NMOS (type hn) has
+# a 0.45 um gate.
+proc gate_length_of {type} {
+    if {$type eq "hn"} { return 0.45 }
+    return $::gate_length
+}
+
+proc strip_pitch {width {type n}} {
+    set extra [expr {[gate_length_of $type] - $::gate_length}]
+    if {$width < 0.5} { return [expr {0.57 + $extra}] }
+    return [expr {0.51 + $extra}]
 }
 
 # One diffusion with vertical gates: strips holds the net of every source/drain strip from left
 # to right, gates the net of every gate between them. Pins are recorded, nothing is wired.
 proc chain {x y type width strips gates} {
-    global gate_length diff_end pins row_name
-    if {$type eq "n"} {
-        set diff ndiff; set contact ndiffc
-    } else {
-        set diff pdiff; set contact pdiffc
+    global diff_end pins row_name
+    switch $type {
+        n  { set diff ndiff; set contact ndiffc }
+        hn { set diff hvndiff; set contact hvndc }
+        p  { set diff pdiff; set contact pdiffc }
     }
+    set gate_length [gate_length_of $type]
     set count [llength $gates]
-    set pitch [strip_pitch $width]
+    set pitch [strip_pitch $width $type]
     set strip_height [expr {max($width, 0.5)}]
     set x0 [expr {$x + $diff_end}]
     set length [expr {2 * $diff_end + $count * $pitch}]
@@ -82,7 +90,8 @@ proc chain {x y type width strips gates} {
         set xg [expr {$x0 + ($index + 0.5) * $pitch}]
         set top [expr {$y + $strip_height}]
         rect poly [expr {$xg - $gate_length / 2}] [expr {$y - 0.18}] [expr {$xg + $gate_length / 2}] [expr {$top + 0.15}]
-        rect poly [expr {$xg - 0.15}] [expr {$top + 0.15}] [expr {$xg + 0.15}] [expr {$top + 0.45}]
+        set pad [expr {max(0.15, $gate_length / 2)}]
+        rect poly [expr {$xg - $pad}] [expr {$top + 0.15}] [expr {$xg + $pad}] [expr {$top + 0.45}]
         rect polycont [expr {$xg - 0.08}] [expr {$top + 0.22}] [expr {$xg + 0.08}] [expr {$top + 0.38}]
         rect metal1 [expr {$xg - 0.155}] [expr {$top + 0.145}] [expr {$xg + 0.155}] [expr {$top + 0.455}]
         if {$net eq $previous} {
@@ -182,7 +191,8 @@ set devices {
     {M3     n 2   {INTN DACN INTN} {share_gate share_gate}}
     {M10    n 1.5 {VSS RST_B}  {RST}}
     {START  n 0.5 {boost_bottom switch_drive boost_bottom} {share_buf share_gate}}
-    {M16    n 1   {share_gate share_buf} {VDD}}
+    {M16    hn 1  {share_gate discharge_mid} {VDD}}
+    {M25    n 1   {discharge_mid VSS} {share_n}}
     {SHAREN n 0.5 {share_n VSS share_late_n} {SHARE share_buf}}
     {BUFN   n 1   {share_buf VSS boost_bottom} {share_n share_late_n}}
 
@@ -208,7 +218,7 @@ set devices {
 # the core's centre with dummies at both ends, and the tail equalizers on the axis. The cross
 # pairs of the latch meet on the axis too, so that their cross wiring stays short.
 set rows {
-    {integrator_n {PTAP M1 gap 2 M10 START M16 SHAREN BUFN gap 2 M3/f PTAP}}
+    {integrator_n {PTAP M1 gap 2 M10 START M25 SHAREN BUFN gap 1.5 M16 gap 1.5 M3/f PTAP}}
     {integrator_p {{well VDD NTAP M5 gap 1 M9 M13 SHAREP M21} gap 2.5 {well boost_top NTAPB M11 M12} gap 2.5
                    {well VREFP NTAPR M17} gap 2.5 {well VDD M6/f NTAP}}}
     {input_lower  {PTAP DUMMY B2 B1 DUMMY MEB DUMMY/f B2/f B1/f DUMMY/f PTAP}}
@@ -252,7 +262,7 @@ proc item_width {name} {
     set name [lindex [split $name /] 0]
     set entry $spec($name)
     if {[lindex $entry 0] eq "tap"} { return 0.3 }
-    return [expr {2 * $diff_end + [llength [lindex $entry 3]] * [strip_pitch [lindex $entry 1]]}]
+    return [expr {2 * $diff_end + [llength [lindex $entry 3]] * [strip_pitch [lindex $entry 1] [lindex $entry 0]]}]
 }
 
 proc item_height {name} {
