@@ -151,3 +151,40 @@ At ss_cold the converter run stopped at 325 ns with "timestep too small" (CI run
 The same 500 ns window ran through with reltol = 3e-4 (351 s of CPU) and with the default
 reltol and vntol = 10 uV, abstol = 100 pA (241 s); abstol alone at 10 pA failed at the same
 instant. The converter decks use the second set, which keeps the run within its time-out.
+
+Drawn core offset from one-sided wiring
+---------------------------------------
+
+The first drawing of nssar_core passed DRC and LVS, but its extracted comparator was stuck: it
+gave the same decision for every DAC differential within +-50 mV and balanced at 71 mV (scratch
+bisection at ss_cold on the extracted netlist; the schematic balanced at 0.07 mV). CLKC had its
+spine on the left and CLKB on the right, P had 2.3 fF more to VSS than Q, and LP saw 1.5 fF more
+of CLKC than LN. The comparator is very sensitive to this, because the integration nodes carry
+only about 50 fF, so 0.3 fF on P alone is worth 8 mV at the DAC input. Symmetrizing only P and Q
+in the extracted netlist left 41 mV, only LP and LN 24 mV, and every twin 0.8 mV. The script now
+wires every twin as the mirror image of the other. Shared nets (VSS, VDD, CLKC, CLKB) have spines
+on both sides at mirrored places, the clock inverter is split into two halves, the equalizers
+sit on the axis, and twins that both cross the axis take two adjacent tracks between VSS shields,
+in one order in a row and the other order in the next. The extracted offset is now -0.4 mV.
+
+Drawn core too slow after symmetrizing
+--------------------------------------
+
+The first mirrored drawing joined the two halves of every twin on bridges above the rows. The
+offset fell to 0.07 mV, but LP and LN carried 26 fF of wiring and the decision took 2.3 ns from
+CLKC at ss_cold, 3.3 ns from the CLK pin (comparator_speed, extracted). Local crossings inside
+the channels brought LP and LN down to 16 fF and the decision to 1.7 ns. The rest came from the
+latch itself: its regeneration is limited by the node capacitance, which the wiring now
+dominates, so the cross pairs went from 3 um to 12 um, the inverters after them to 2 um and
+1 um, and the output PMOS to 6 um. OUT rises through one more inverter than it falls, which made
+the rising decision 0.25 ns slower. The decision now takes 1.30 to 1.42 ns from CLKC and 2.25 to
+2.38 ns from the CLK pin at ss_cold (extracted).
+
+Decision time read through the offset
+-------------------------------------
+
+A drawn comparator balances a little off zero. In one drawing it balanced at -0.95 mV, and the
+speed bench's fixed +-1 mV became 0.05 and 1.95 mV of overdrive: the two decisions took 1.68 and
+1.28 ns from CLKC at ss_cold (extracted). The bench now
+finds the balance point first (eight bisection steps of the first decision after reset) and
+applies 1 mV either side of it, and prints the offset on its own.
