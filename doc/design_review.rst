@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, each working concrete cases through it
-at the worst corner. The first review found R1 to R9, and a second reading found C1 to C3. The
+at the worst corner. The first review found R1 to R9, a second reading found C1 to C3, and the
+review of the first converter built found R10 to R14. The
 table keeps each failing case, how serious it was, what the design does about it and the run
 that shows the fix. Severity "blocks ROW" means the case alone would fail that row of the
 specification.
@@ -41,8 +42,9 @@ specification.
      - C_INT starts at 0 V, so the 4x pair is nearly off for the first conversions and G is
        near zero.
      - blocks levels at ss_cold
-     - INTP and INTN are preset to VREFP while RST_N is low, the share switch is a transmission
-       gate, and DVALID stays low for two conversions.
+     - INTP and INTN are preset to VREFP while RST_N is low, and DVALID stays low for two
+       conversions. The share switch is an NMOS on a gate boosted to VREFP + VDD (design notes,
+       "Share PMOS leaked the top plate into the integrator").
      - ``conversion`` prints int_cm_v at conversion 5; ``comparator_gain`` prints G with the
        integrator common mode 50 mV high and low.
    * - R5
@@ -96,3 +98,54 @@ specification.
      - reliability
      - All bottom plates are driven to VREFP before the fingers turn on.
      - ``conversion`` prints finger_vgd_v at every corner.
+   * - R10
+     - comparator_gain balanced each polarity on its own, so each figure read G +- Vos/vint.
+       With 0.3 fF more on P than on Q at ss_cold, +-5 mV read 2.37 and 5.64. Under mismatch the
+       offset is tens of mV, which pins such a search at its rails.
+     - blocks relative_gain once drawn; corrupts the model's parameters
+     - The bench searches the DAC differential that balances the comparator at +vint and at
+       -vint. G is the slope between the two points and the offset is printed on its own. The
+       0.3 fF case now reads 4.003 with an offset of 8.2 mV.
+     - ``comparator_gain`` at every corner (relative_gain, offset_mv), extracted; ``model``
+       over 40 samples at ss_hot and ss_cold; the 0.3 fF case in the design notes.
+   * - R11
+     - comparator_speed drove CLKC from a buf_8 and left CMP nearly unloaded. With the
+       converter's clock path and the logic on CMP the decision took 2.08 to 2.16 ns from the
+       CLK pin at ss_cold, not 1.64 to 1.72 ns.
+     - cuts the decision_time margin
+     - The bench carries the input buffer, the phase flop and its fan-out, the clock gate,
+       buf_4, 12 fF on CLKC, and the twelve logic inputs and 12 fF on CMP. The SR latch became
+       a driver from both latch outputs with a keeper, sized for that load and the drawn wiring.
+       The row's figure is CLKC to OUT, taken 1 mV either side of the balance point; the time
+       from the CLK pin is held by the project row clk_to_out at 2.5 ns.
+     - ``comparator_speed`` at ss_hot and ss_cold, extracted (decision_time, clk_to_out).
+   * - R12
+     - The discharge devices of the bootstrap gate, the top-plate preset gate and the share
+       gate had VDD on the gate and an inverter output on the source, so they saw VIN + VDD or
+       VREFP + VDD, about 2.1 V, drain to source while conducting.
+     - reliability
+     - A thick-oxide NMOS (sg13_hv_nmos, gate at VDD) takes the drop and a thin switch below
+       it does the switching. No thin device of these paths sees more than the supply.
+     - ``conversion`` prints discharge_vds_v at every corner (project row, 1.32 V); ``dac``
+       prints it for the bootstrap and preset paths.
+   * - R13
+     - The converter decks took 983 to 1,289 s of CPU each and set CI's wall time. KLU was no
+       faster, so device evaluations, not the matrix, are the cost.
+     - blocks the 30-minute CI
+     - The maximum step is 0.4 ns between edges (20 % fewer timepoints, same codes). See the
+       design notes and the README for the figures of the current run.
+     - cpu_time_s of every deck; the CI wall time in the README.
+   * - R14
+     - The documents lagged the design. The review table called the share switch a
+       transmission gate, and the comparator is one StrongARM whose 4:1 input pairs integrate on
+       30 fF MIMs, where the specification names an integrating preamplifier followed by a
+       StrongARM latch.
+     - documentation
+     - R4 above now names the boosted NMOS. The comparator differs from the specification's
+       structure because a separate preamplifier and latch took 1.2 ns at ss_cold and kept a
+       2.3 mV memory (design notes, "Preamplifier and separate latch too slow"). Merging them
+       costs kickback: the input pairs' drains swing rail to rail, so about 0.3 mV of common
+       mode kicks back onto the top plates and returns in reset, and it costs noise, because
+       the latch's own noise is no longer divided by a preamplifier gain. Both enter with the
+       quantization error and are shaped by the loop.
+     - ``doc/design_review.rst``; ``comparator_gain`` and ``comparator_speed``.
