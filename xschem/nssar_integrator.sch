@@ -28,8 +28,7 @@ C {lab_pin.sym} 280 300 0 0 {name=l111 lab=share_gate}
 C {lab_pin.sym} 320 330 0 0 {name=l112 lab=INTN}
 C {lab_pin.sym} 320 300 0 0 {name=l113 lab=VSS}
 T {Share booster: boost_top is charged to VDD while SHARE is low, then lifted by VREFP.
-80 fF is ten times the switches' gate load. The discharge device keeps VDD on its gate, so it never
-sees more than VDD. The start device pulls switch_drive down before boost_bottom rises.} 500 140 0 0 0.2 0.2 {}
+80 fF is ten times the switches' gate load. The start device pulls switch_drive down before boost_bottom rises.} 500 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l120 lab=boost_top}
 C {lab_pin.sym} 600 330 0 0 {name=l121 lab=boost_bottom}
@@ -58,11 +57,20 @@ C {lab_pin.sym} 1620 270 0 0 {name=l170 lab=switch_drive}
 C {lab_pin.sym} 1580 300 0 0 {name=l171 lab=share_gate}
 C {lab_pin.sym} 1620 330 0 0 {name=l172 lab=boost_bottom}
 C {lab_pin.sym} 1620 300 0 0 {name=l173 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Share gate discharge. share_gate falls from about VREFP + VDD while the path conducts, more than a thin
+device may hold. M16 is thick oxide and takes that drop, and it keeps discharge_mid below VDD less its
+threshold, so thin M25 switches it. A thin pair with its middle held at VDD kicked the middle above 1.32 V
+at ff_hot and left 1.34 V on its upper device at ss_cold (scratch runs).} 1800 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l180 lab=share_gate}
 C {lab_pin.sym} 1780 300 0 0 {name=l181 lab=VDD}
-C {lab_pin.sym} 1820 330 0 0 {name=l182 lab=share_buf}
+C {lab_pin.sym} 1820 330 0 0 {name=l182 lab=discharge_mid}
 C {lab_pin.sym} 1820 300 0 0 {name=l183 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l184 lab=discharge_mid}
+C {lab_pin.sym} 1980 300 0 0 {name=l185 lab=share_n}
+C {lab_pin.sym} 2020 330 0 0 {name=l186 lab=VSS}
+C {lab_pin.sym} 2020 300 0 0 {name=l187 lab=VSS}
 T {boost_bottom driver, supplied from VREFP. It follows share_buf through one more inverter,
 so that the start device has pulled switch_drive down before boost_bottom rises.} 800 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
