@@ -13,6 +13,11 @@ conversion: 16 conversions at +0.7 and 16 at -0.7 full scale from a supply ramp
 save vdd vinp_src vinn_src vrefp_src d7 d6 d5 d4 d3 d2 d1 d0 dvalid
 + xdut.xanalog.topp xdut.xanalog.topn xdut.xanalog.intp xdut.xanalog.intn xdut.share xdut.preset
 + xdut.xanalog.xbootp.gate xdut.xanalog.xbootn.gate xdut.xanalog.bpp8 xdut.xanalog.bpn8
++ xdut.xanalog.xbootp.discharge_mid xdut.xanalog.xbootp.discharge_drive
++ xdut.xanalog.xbootn.discharge_mid xdut.xanalog.xbootn.discharge_drive
++ xdut.xanalog.xdacp.discharge_mid xdut.xanalog.xdacp.discharge_drive
++ xdut.xanalog.xdacn.discharge_mid xdut.xanalog.xdacn.discharge_drive
++ xdut.xanalog.xint.discharge_mid
 * XSPICE cuts trtol to 1 whenever A devices exist; ours are digital and set their own breakpoints
 set xtrtol=7
 tran 0.1n 2170n 0 uic
@@ -104,6 +109,33 @@ if vgd_peak_n > vgd_peak_p
   let finger_vgd_v = vgd_peak_n
 end
 print finger_vgd_v
+
+* peak drain-to-source voltage of the thin switches in the boosted-gate discharge paths after reset:
+* input switches, top-plate presets and the share booster
+let vds_thin_bootp = abs(v(xdut.xanalog.xbootp.discharge_mid) - v(xdut.xanalog.xbootp.discharge_drive))
+let vds_thin_bootn = abs(v(xdut.xanalog.xbootn.discharge_mid) - v(xdut.xanalog.xbootn.discharge_drive))
+let vds_thin_presetp = abs(v(xdut.xanalog.xdacp.discharge_mid) - v(xdut.xanalog.xdacp.discharge_drive))
+let vds_thin_presetn = abs(v(xdut.xanalog.xdacn.discharge_mid) - v(xdut.xanalog.xdacn.discharge_drive))
+let vds_thin_share = abs(v(xdut.xanalog.xint.discharge_mid))
+meas tran vds_bootp max vds_thin_bootp from=100n to=2150n
+meas tran vds_bootn max vds_thin_bootn from=100n to=2150n
+meas tran vds_presetp max vds_thin_presetp from=100n to=2150n
+meas tran vds_presetn max vds_thin_presetn from=100n to=2150n
+meas tran vds_share max vds_thin_share from=100n to=2150n
+let discharge_vds_v = vds_bootp
+if vds_bootn > discharge_vds_v
+  let discharge_vds_v = vds_bootn
+end
+if vds_presetp > discharge_vds_v
+  let discharge_vds_v = vds_presetp
+end
+if vds_presetn > discharge_vds_v
+  let discharge_vds_v = vds_presetn
+end
+if vds_share > discharge_vds_v
+  let discharge_vds_v = vds_share
+end
+print discharge_vds_v
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -179,6 +179,7 @@ CWD0 dn0 0 12f
 .option method=gear reltol=1e-4
 .control
 save top vin_src vrefp_src vrefp vdd preset up8 dn8 up0 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 xboot.gate
++ xboot.discharge_mid xboot.discharge_drive xdac.discharge_mid xdac.discharge_drive
 + vddb#branch vddd#branch vrefp#branch
 tran 0.1n 97.5n 0 uic
 
@@ -352,6 +353,16 @@ if -vgd_min > vgd_max
 end
 meas tran top_peak_v max v(top) from=$&treset to=$&tswap
 
+* thin switches under the thick-oxide discharge devices of the finger gate and the preset gate
+let vds_boot = abs(v(xboot.discharge_mid) - v(xboot.discharge_drive))
+let vds_preset = abs(v(xdac.discharge_mid) - v(xdac.discharge_drive))
+meas tran vds_boot_peak max vds_boot from=2n to=97.5n
+meas tran vds_preset_peak max vds_preset from=2n to=97.5n
+let discharge_vds_v = vds_boot_peak
+if vds_preset_peak > vds_boot_peak
+  let discharge_vds_v = vds_preset_peak
+end
+
 * energy of one conversion, P1 rising to the end of P20
 let tfrom = tswap - 20*3.125n
 meas tran qboot integ vddb#branch from=$&tfrom to=$&tswap
@@ -375,7 +386,7 @@ let weight_b0 = weight[0]
 print alpha code_gain track_error_mv msb_plate_error_mv lsb_plate_error_mv
 print settle_error_lsb msb_up_error_lsb msb_down_error_lsb
 print weight_b8 weight_b7 weight_b6 weight_b5 weight_b4 weight_b3 weight_b2 weight_b1 weight_b0
-print finger_vgd_max_v top_peak_v top_reset_peak_v reset_level_v
+print finger_vgd_max_v top_peak_v top_reset_peak_v reset_level_v discharge_vds_v
 print energy_boot_pj energy_drivers_pj energy_vrefp_pj
 .endc
 .end

@@ -95,14 +95,32 @@ C {lab_pin.sym} 820 650 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 780 680 0 0 {name=l69 lab=track_buf}
 C {lab_pin.sym} 820 710 0 1 {name=l70 lab=switch_gate}
 C {lab_pin.sym} 820 680 0 1 {name=l71 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MDIS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=MDIS l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l72 lab=gate}
 C {lab_pin.sym} -20 880 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 20 910 0 1 {name=l74 lab=track_buf}
+C {lab_pin.sym} 20 910 0 1 {name=l74 lab=discharge_mid}
 C {lab_pin.sym} 20 880 0 1 {name=l75 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MDSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l112 lab=discharge_mid}
+C {lab_pin.sym} -20 1000 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 20 1030 0 1 {name=l114 lab=discharge_drive}
+C {lab_pin.sym} 20 1000 0 1 {name=l115 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MDDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 1 {name=l116 lab=VDD}
+C {lab_pin.sym} 180 1000 0 0 {name=l117 lab=track_n}
+C {lab_pin.sym} 220 1030 0 1 {name=l118 lab=discharge_drive}
+C {lab_pin.sym} 220 1000 0 1 {name=l119 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1120 0 0 {name=MDDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1090 0 1 {name=l120 lab=discharge_drive}
+C {lab_pin.sym} 180 1120 0 0 {name=l121 lab=track_n}
+C {lab_pin.sym} 220 1150 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 220 1120 0 1 {name=l123 lab=VSS}
 T {0.79 pF, about ten times the gate load: gate - VIN = 1.11 V at tt (dac bench)} 440 440 0 0 0.2 0.2 {}
 T {MREL frees switch_gate at turn-off. Without it gate and boost_top discharge together and the booster stalls near 0.6 V.} 1000 680 0 0 0.2 0.2 {}
-T {MDIS has its gate at VDD so no oxide sees more than VDD while gate is boosted. MI2 pulls down weakly so track_buf falls no faster than gate can follow.} 50 860 0 0 0.2 0.2 {}
+T {Gate discharge. gate falls from VIN + VDD, 2.1 V at ff_hot, while the path conducts. Thick-oxide MDIS takes that drop} 300 860 0 0 0.2 0.2 {}
+T {and keeps discharge_mid below VDD less its threshold, so thin MDSW and its own driver stay within the supply.} 300 885 0 0 0.2 0.2 {}
+T {MDIS is 8 um because a thick device drives about an eighth of a thin one. The fingers are below 0.3 V 1.07 ns after TRACK falls at ss_cold (dac bench).} 300 910 0 0 0.2 0.2 {}
+T {MI2 pulls down weakly so track_buf falls no faster than gate can follow.} 300 935 0 0 0.2 0.2 {}
 T {Input fingers} 1000 440 0 0 0.3 0.3 {}
 T {Widths follow the bit weight from the 0.15 um minimum, 38.4 um in all. Through 50 ohm and the top-plate preset the plates settle} 1000 480 0 0 0.2 0.2 {}
 T {to within 0.05 mV of VIN in 3.125 ns at every corner. Peak gate to drain 1.21 V at ff_hot (dac bench).} 1000 505 0 0 0.2 0.2 {}

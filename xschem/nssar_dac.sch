@@ -566,11 +566,31 @@ C {lab_pin.sym} 820 2150 0 1 {name=l434 lab=VDD}
 C {lab_pin.sym} 780 2180 0 0 {name=l435 lab=preset_buf}
 C {lab_pin.sym} 820 2210 0 1 {name=l436 lab=switch_gate}
 C {lab_pin.sym} 820 2180 0 1 {name=l437 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2380 0 0 {name=MPDIS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2380 0 0 {name=MPDIS l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2350 0 1 {name=l438 lab=preset_gate}
 C {lab_pin.sym} -20 2380 0 0 {name=l439 lab=VDD}
-C {lab_pin.sym} 20 2410 0 1 {name=l440 lab=preset_buf}
+C {lab_pin.sym} 20 2410 0 1 {name=l440 lab=discharge_mid}
 C {lab_pin.sym} 20 2380 0 1 {name=l441 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=MPDSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 1 {name=l446 lab=discharge_mid}
+C {lab_pin.sym} -20 2500 0 0 {name=l447 lab=VDD}
+C {lab_pin.sym} 20 2530 0 1 {name=l448 lab=discharge_drive}
+C {lab_pin.sym} 20 2500 0 1 {name=l449 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2500 0 0 {name=MPDDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2470 0 1 {name=l450 lab=VDD}
+C {lab_pin.sym} 180 2500 0 0 {name=l451 lab=preset_n}
+C {lab_pin.sym} 220 2530 0 1 {name=l452 lab=discharge_drive}
+C {lab_pin.sym} 220 2500 0 1 {name=l453 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2620 0 0 {name=MPDDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2590 0 1 {name=l454 lab=discharge_drive}
+C {lab_pin.sym} 180 2620 0 0 {name=l455 lab=preset_n}
+C {lab_pin.sym} 220 2650 0 1 {name=l456 lab=VSS}
+C {lab_pin.sym} 220 2620 0 1 {name=l457 lab=VSS}
+T {Gate discharge as in the input switch. MPDIS is 4 um, not 8 um, because its drain adds to preset_gate and} 400 2380 0 0 0.2 0.2 {}
+T {a slower preset lets the plates lift the top plate further in the reset (1.28 V at ss_cold with 4 um, 1.30 V with 8 um).} 400 2405 0 0 0.2 0.2 {}
+T {The preset is below 1.2 V 0.56 ns after PRESET falls at ss_cold, well before TRACK falls (dac bench).} 400 2430 0 0 0.2 0.2 {}
+T {MPDSW keeps its source on its own inverter, not on VSS, so the path still lifts preset_gate toward VDD as PRESET rises.} 400 2455 0 0 0.2 0.2 {}
+T {Switched to VSS instead, it let the reset peak reach 1.35 V at ss_cold (scratch run).} 400 2480 0 0 0.2 0.2 {}
 T {Top-plate preset} 1000 1400 0 0 0.3 0.3 {}
 T {NMOS on a boosted gate. A PMOS with its gate at VDD conducts when the top plate peaks at 1.345 V at 1.08 V} 1100 1450 0 0 0.2 0.2 {}
 T {(4.5 uA from 30 um at ss_hot, operating point). Off, this one leaks 0.24 nA at ff_hot. 16 um adds about 9 fF to TOP} 1100 1475 0 0 0.2 0.2 {}
