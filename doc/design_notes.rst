@@ -188,3 +188,54 @@ speed bench's fixed +-1 mV became 0.05 and 1.95 mV of overdrive: the two decisio
 1.28 ns from CLKC at ss_cold (extracted). The bench now
 finds the balance point first (eight bisection steps of the first decision after reset) and
 applies 1 mV either side of it, and prints the offset on its own.
+
+Relative gain read the offset as gain
+-------------------------------------
+
+The first comparator_gain balanced each integrator polarity on its own, so each figure read
+G +- Vos/vint. With 0.3 fF more on P than on Q at ss_cold (a scratch copy of the schematic),
++-5 mV read 2.37 and 5.64 and the common-mode figures 2.14 and 2.44, while the two polarities
+still averaged 4.00. The bench now searches the DAC differential that balances the comparator at
++vint and at -vint and takes G as the slope between the two points. The same case reads 4.003 at
+5 mV with an offset of 8.2 mV printed on its own, against 4.004 without the extra capacitance.
+
+Comparator offset moved with the CLKC edge
+------------------------------------------
+
+Under mismatch (ss_cold, sample 1, schematic) the offset read -36.1 mV with CLKC from a buf_8
+and -39.2 mV through the converter's clock path, while the plate source impedance moved it by
+only 0.05 mV. Every comparator deck now drives CLKC as the converter does (buf_4 and 12 fF).
+
+Same seed, different draws
+--------------------------
+
+ngspice draws mismatch in netlist order, so with kit cells ahead of it the comparator got a
+different offset in the decision deck than in the gain deck (delvto of one input device was
+11.9 mV in one order and -12.2 mV in the other). The core is now the first instance in every deck
+of the model bench, and in the DAC deck it is the top plate's load ahead of the array.
+
+Model bench: operating point of the floating top plate
+------------------------------------------------------
+
+In one sample at ss_cold the DAC weights deck needed 4,296 iterations of gmin and source stepping
+(14.7 s), because the top plate floats until the preset closes. An initial condition of VREFP on
+the top plate brought it to 1,980 iterations (8.8 s).
+
+Boosted-gate discharge devices over 1.32 V
+------------------------------------------
+
+The gate discharge devices of the input switch, the top-plate preset and the share booster had
+their gate at VDD and their source on an inverter output, so each saw 1.42 to 1.54 V drain to
+source while the boosted node was still near VIN + VDD or VREFP + VDD (dac bench with a
+full-scale input and a scratch deck of the integrator, schematic, ff_hot and ss_cold). A thin
+pair with its middle node held at VDD did not hold either: at ff_hot the switching edge kicked
+the middle node to 1.36 V, and at ss_cold the upper device still saw 1.34 V, because the middle
+node only stays up to VDD less a threshold. Each discharge device is now a thick-oxide
+sg13_hv_nmos with its gate at VDD over a thin switch, which then sees at most VDD less the thick
+device's threshold. A thick device drives about an eighth of a thin one, so the finger and preset
+devices are 8 um and 4 um, and their thin switches have their source on inverters of their own,
+which fall faster than track_buf and preset_buf. Tying the preset's thin switch to VSS lost the
+lift that the old path gave preset_gate as PRESET rose, and the top plate reached 1.35 V in the
+reset at ss_cold; with its own inverter the peak is 1.28 V. The conversion deck then printed
+discharge_vds_v = 0.90 V at ff_hot and 0.57 V at ss_cold with every level and gap row met
+(generated decks run directly, schematic core).
