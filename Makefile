@@ -60,3 +60,38 @@ doc/nssar_core.png: build/layout/nssar_core.gds layout/plot_core.py
 
 .PHONY: plot
 plot: doc/nssar_core.png
+
+# crossed corners, once, outside CI
+CROSSED := signoff/crossed/amidband_nssar_crossed.toml
+CROSSED_RECORD := signoff/crossed/record.txt
+CROSSED_FULL := ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSED_COMPARATOR := sf_cold_low sf_hot_low fs_cold_low fs_hot_low
+# One lane takes a converter run while the other works through the short benches, then both take
+# the remaining converter runs.
+CROSSED_RUNS := conversion/$(word 1,$(CROSSED_FULL)) \
+  $(foreach corner,$(CROSSED_FULL) $(CROSSED_COMPARATOR),flop_delay/$(corner)) \
+  $(foreach corner,$(CROSSED_FULL) $(CROSSED_COMPARATOR),comparator_speed/$(corner) comparator_gain/$(corner)) \
+  $(CROSSED_FULL:%=dac/%) \
+  $(patsubst %,conversion/%,$(wordlist 2,3,$(CROSSED_FULL)))
+
+.PHONY: crossed crossed-runs crossed-record FORCE
+
+# Two runs at a time, one core each. The record is written even when a run fails.
+crossed: netlist logic
+	@rm -rf build/crossed
+	$(MAKE) -k -j2 crossed-runs; status=$$?; $(MAKE) crossed-record; exit $$status
+
+crossed-record:
+	@for run in $(CROSSED_RUNS); do \
+	  echo "== $$run"; cat build/crossed/$$run.log 2>/dev/null || echo "no run"; \
+	  grep -h -E '^(code [0-9]+ |[a-z_0-9]+ = )' build/crossed/$$run/spec/*/*/run.log 2>/dev/null; \
+	  echo; \
+	done > $(CROSSED_RECORD)
+
+crossed-runs: $(CROSSED_RUNS:%=build/crossed/%.log)
+
+# signoff wants an output folder of its own for each run, so two corners of one bench can run together
+build/crossed/%.log: FORCE
+	@mkdir -p $(@D)
+	signoff sim -j 1 --out build/crossed/$* $(CROSSED) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) > $@.part 2>&1; \
+	status=$$?; mv $@.part $@; cat $@; exit $$status
