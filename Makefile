@@ -82,11 +82,12 @@ crossed: netlist logic
 	$(MAKE) -k -j2 crossed-runs; status=$$?; $(MAKE) crossed-record; exit $$status
 
 crossed-record:
-	@for run in $(CROSSED_RUNS); do \
+	@{ echo "make crossed at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; echo; \
+	for run in $(CROSSED_RUNS); do \
 	  echo "== $$run"; cat build/crossed/$$run.log 2>/dev/null || echo "no run"; \
 	  grep -h -E '^(code [0-9]+ |[a-z_0-9]+ = )' build/crossed/$$run/spec/*/*/run.log 2>/dev/null; \
 	  echo; \
-	done > $(CROSSED_RECORD)
+	done; } > $(CROSSED_RECORD)
 
 crossed-runs: $(CROSSED_RUNS:%=build/crossed/%.log)
 
