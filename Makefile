@@ -77,7 +77,7 @@ CROSSED_RUNS := conversion/$(word 1,$(CROSSED_FULL)) \
 .PHONY: crossed crossed-runs crossed-record FORCE
 
 # Two runs at a time, one core each. The record is written even when a run fails.
-crossed: netlist logic
+crossed: netlist logic layout
 	@rm -rf build/crossed
 	$(MAKE) -k -j2 crossed-runs; status=$$?; $(MAKE) crossed-record; exit $$status
 
