@@ -18,7 +18,7 @@ netlist: $(NETLISTS)
 include logic/logic.mk
 
 # the typical conversion run; prints the codes it reads
-conversion: netlist logic
+conversion: netlist logic layout
 	signoff sim $(CONFIG) conversion --corner tt
 	@grep '^code ' build/signoff/amidband_nssar.sim.conversion/spec/conversion/tt/run.log
 
