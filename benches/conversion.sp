@@ -17,7 +17,7 @@ save vdd vinp_src vinn_src vrefp_src d7 d6 d5 d4 d3 d2 d1 d0 dvalid
 + xdut.xanalog.xbootn.discharge_mid xdut.xanalog.xbootn.discharge_drive
 + xdut.xanalog.xdacp.discharge_mid xdut.xanalog.xdacp.discharge_drive
 + xdut.xanalog.xdacn.discharge_mid xdut.xanalog.xdacn.discharge_drive
-+ xdut.xanalog.xint.discharge_mid
++ xdut.xanalog.xcore.xintegrator_discharge_mid
 * XSPICE cuts trtol to 1 whenever A devices exist; ours are digital and set their own breakpoints
 set xtrtol=7
 * The step may grow to 0.4 ns between edges. At the default limit, the 0.1 ns print step, a 400 ns window
@@ -118,7 +118,7 @@ let vds_thin_bootp = abs(v(xdut.xanalog.xbootp.discharge_mid) - v(xdut.xanalog.x
 let vds_thin_bootn = abs(v(xdut.xanalog.xbootn.discharge_mid) - v(xdut.xanalog.xbootn.discharge_drive))
 let vds_thin_presetp = abs(v(xdut.xanalog.xdacp.discharge_mid) - v(xdut.xanalog.xdacp.discharge_drive))
 let vds_thin_presetn = abs(v(xdut.xanalog.xdacn.discharge_mid) - v(xdut.xanalog.xdacn.discharge_drive))
-let vds_thin_share = abs(v(xdut.xanalog.xint.discharge_mid))
+let vds_thin_share = abs(v(xdut.xanalog.xcore.xintegrator_discharge_mid))
 meas tran vds_bootp max vds_thin_bootp from=100n to=2150n
 meas tran vds_bootn max vds_thin_bootn from=100n to=2150n
 meas tran vds_presetp max vds_thin_presetp from=100n to=2150n
