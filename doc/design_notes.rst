@@ -239,3 +239,28 @@ lift that the old path gave preset_gate as PRESET rose, and the top plate reache
 reset at ss_cold; with its own inverter the peak is 1.28 V. The conversion deck then printed
 discharge_vds_v = 0.90 V at ff_hot and 0.57 V at ss_cold with every level and gap row met
 (generated decks run directly, schematic core).
+
+Converter decks slower with the drawn core
+------------------------------------------
+
+The converter decks had taken 983 to 1,289 s of CPU in the CI run of the schematic. With the
+extracted core, the thick-oxide discharge paths and six to eight other ngspice runs on the
+machine, conversion took 2,146 s at ss_cold and 2,501 s at ff_hot (generated decks run
+directly), and 1,890 to 2,042 s at the crossed corners, so several runs stopped at signoff's
+30-minute time-out. A 400 ns window at tt spent 425 of 482 s loading devices, with 4.3 Newton
+iterations a timepoint (rusage), so the matrix is not the cost. The maximum step went from the
+0.1 ns print step to 0.4 ns, which took 20 % of the timepoints away and left the codes and the
+integrator voltage within 1 uV (400 ns windows at tt). A larger charge tolerance (chgtol 1e-13)
+was twice as fast but moved the integrator voltage by millivolts, and KLU was no faster. The
+decks run with a 60-minute time-out while their CPU time stays over the plan's 15 minutes.
+
+Timestep too small at a crossed corner
+--------------------------------------
+
+With the drawn core, the conversion deck stopped with "timestep too small" at 541 ns at ff,
+1.08 V, 125 C (make crossed), and a copy of the deck at tt stopped the same way at 1,449 ns while
+the comparator clock rose. In the last points before the stop the bottom plates and the unit
+capacitors' inner nodes flipped by about 0.5 mV from step to step. The 541 ns case is repeatable.
+It ran through 600 ns with reltol 3e-4, and with ngspice's default abstol and vntol in place of
+the looser 100 pA and 10 uV that the ss_cold schematic run needed, but not with a larger itl4.
+The locked corners keep the tolerances that ran them through, and the case stays listed as open.

@@ -10,15 +10,25 @@ capacitor four times the DAC's, and a two-input comparator weights the held inte
 4× against the next residue through a 4:1 transconductance ratio. There is no OTA, no bias
 network and no trim.
 
+The comparator and the integrator network form one drawn cell, `nssar_core` (191 × 118 um, about
+22,500 um²), written as a Magic Tcl script. Its input pairs are common-centroid in 1 um units
+with dummies at the row ends, C_INT is one MIM a side mirrored about the axis, and every net of
+the comparator is wired as the mirror image of its twin, because a fraction of a femtofarad on
+one integration node alone moves the offset by millivolts. Every converter and comparator bench
+simulates the core as Magic extracts it (capacitance only). The DAC and the input switch stay
+schematic, with estimated wire loads.
+
+![nssar_core layout](doc/nssar_core.png)
+
 ```
  VINP/VINN ─► nssar_bootstrap (9 fingers a side) ─► bottom plates ─┐   top plates held at VREFP while tracking
  VREFP/VREFN ─► nssar_dac drivers (3-state) ────────────────────────┤   256 unit cap_cmim a side
                                                                      │ TOPP/TOPN (residue, CM 0.9 V)
                         ┌────────────────────────────────────────────┴───────────┐ SHARE in P20
                         ▼                                                        ▼
-          nssar_comparator 1x pair                          nssar_integrator: C_INT 5.37 pF a side,
-          nssar_comparator 4x pair ◄─────────────────────── preset to VREFP in reset and after overload
-                        │ OUT (SR latch)
+   nssar_core:  comparator 1x pair                          integrator: C_INT 5.37 pF a side,
+                comparator 4x pair ◄─────────────────────── preset to VREFP in reset and after overload
+                        │ OUT (driver and keeper)
                         ▼
  CLK ─► buffer ─► nssar_sar (SystemVerilog) ─► TRACK, PRESET, SHARE, INTRST, CLKC, UP/DN[8:0] a side, DOUT[7:0], DVALID
 ```
@@ -57,6 +67,12 @@ Two commands do all the set-up and work from a fresh clone with the kit under `$
 |---|---|
 | `make` | netlists the cells, builds the logic and runs the typical conversion bench, printing its codes |
 | `make test` | what CI runs: the project's own tests, then `signoff run` on every configuration in `signoff/` |
+
+Longer runs stay out of CI. `make crossed` runs each block's shortest bench once at seven crossed
+corners of the specification's range (ff at 1.08 V and 125 C; sf and fs at 1.08 V, -40 and 125 C;
+ss devices with fast passives; ff devices with slow passives), two at a time, and writes
+`signoff/crossed/record.txt`. `make layout` draws the core and `make plot` renders
+`doc/nssar_core.png` from it.
 
 The project needs the `signoff` command, which judges every figure against the specification's
 limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is
@@ -102,11 +118,12 @@ the loop cannot lock into alternating full-scale codes after an overload.
 
 | Folder | Content |
 |---|---|
-| `xschem/` | the four analog leaf cells as xschem schematics |
+| `xschem/` | the four analog cells and the core that holds two of them, as xschem schematics |
+| `layout/` | the Magic script that draws `nssar_core`, and the script for its picture |
 | `spice/` | the converter top `nssar` with estimated wire loads, and the logic's co-simulation wrapper |
 | `rtl/` | the SAR logic `nssar_sar` in SystemVerilog |
 | `logic/` | Yosys mapping to kit cells and the netlist converter |
 | `benches/` | ngspice decks, one for each bench of the signoff configuration |
-| `signoff/` | the signoff configuration, the locked limits and the open items |
+| `signoff/` | the signoff configurations (converter and drawn core), the locked limits, the open items, and the crossed-corner configuration and record |
 | `tests/` | the logic's Icarus test bench, converter tests and planted faults |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and the core's layout picture |
