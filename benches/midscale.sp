@@ -8,8 +8,9 @@ midscale: 16 conversions at +0.25 LSB and 16 at -0.25 LSB around mid-scale
 .model nssar_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/nssar_sar_cosim.vvp"] delay={tlogic}
 .include $ROOT/benches/converter_testbench.inc
 
-* vntol and abstol loosened: at ss_cold the default tolerances stopped the run with "timestep too small"
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5
+* ngspice's default abstol and vntol. With the drawn core the looser 100 pA and 10 uV stopped the run with
+* "timestep too small" at 113 ns at ss_cold; the schematic core had needed them at the same corner.
+.option method=gear reltol=1e-3
 .control
 save vdd d7 d6 d5 d4 d3 d2 d1 d0 dvalid
 * XSPICE cuts trtol to 1 whenever A devices exist; ours are digital and set their own breakpoints

@@ -263,4 +263,8 @@ the comparator clock rose. In the last points before the stop the bottom plates 
 capacitors' inner nodes flipped by about 0.5 mV from step to step. The 541 ns case is repeatable.
 It ran through 600 ns with reltol 3e-4, and with ngspice's default abstol and vntol in place of
 the looser 100 pA and 10 uV that the ss_cold schematic run needed, but not with a larger itl4.
-The locked corners keep the tolerances that ran them through, and the case stays listed as open.
+The CI run of the drawn core then stopped the same way at 113 ns at ss_cold, the corner whose
+schematic run had needed the looser tolerances. With the defaults that window ran through 400 ns
+(310 s) and the ff, 1.08 V, 125 C window through 600 ns, so the converter decks now use ngspice's
+default abstol and vntol. The crossed corner has not been run again in full, and the case stays
+listed as open.
