@@ -7,9 +7,10 @@ conversion: 16 conversions at +0.7 and 16 at -0.7 full scale from a supply ramp
 .model nssar_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/nssar_sar_cosim.vvp"] delay={tlogic}
 .include $ROOT/benches/converter_testbench.inc
 
-* ngspice's default abstol and vntol. With the drawn core the looser 100 pA and 10 uV stopped the run with
-* "timestep too small" at 113 ns at ss_cold; the schematic core had needed them at the same corner.
-.option method=gear reltol=1e-3
+* KLU, and vntol and abstol loosened. With the drawn core and Sparse the run stopped with "timestep too small"
+* while the latch resolved a near tie (1449 ns at tt; at ss_cold also with the default tolerances), and a whole
+* run at tt went through with KLU. At ss_cold the default tolerances had stopped the schematic core's run too.
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 .control
 save vdd vinp_src vinn_src vrefp_src d7 d6 d5 d4 d3 d2 d1 d0 dvalid
 + xdut.xanalog.topp xdut.xanalog.topn xdut.xanalog.intp xdut.xanalog.intn xdut.share xdut.preset

@@ -35,29 +35,44 @@ schematic, with estimated wire loads.
 
 ## Results
 
-Figures from the CI run of the current sources (`make test` in a fresh clone, 2026-12-20).
-Every figure is from the schematic: the leaf cells as xschem netlists, the top in SPICE with
-estimated wire loads, and the logic co-simulated in Icarus (the power row runs the logic as
-Yosys-mapped kit cells at transistor level). Nothing is drawn or extracted yet.
+Figures from the CI run of commit b662cf8 (`.ci/run` in a fresh clone, 2026-12-20). The
+comparator and the integrator network are the drawn core as Magic extracts it (capacitance
+only). The DAC and the input switch are schematics with estimated wire loads, and the logic is
+co-simulated in Icarus (the power row runs it as Yosys-mapped kit cells at transistor level). So
+the comparator rows are extracted figures, and the converter rows come from an extracted core
+inside a schematic converter.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Relative gain G at ±5 and ±30 mV | 3.6 to 4.4 | 4.00 to 4.04 | 4.00 to 4.04 | 4.00 to 4.05 | 4.00 to 4.04 |
-| G with the integrator common mode 50 mV off | 3.6 to 4.4 | 3.85 to 4.11 | 3.93 to 4.00 | 3.80 to 4.11 | 3.92 to 4.06 |
-| Decision time at 1 mV, from the CLK pin | 2.5 ns | | 1.31 ns to 1.39 ns | 1.64 ns to 1.72 ns | |
-| Level error at ±0.7 full scale, mean of 12 codes (LSB) | 1.5 LSB | 0.1 | 0.1 | 0.1 | 0.1 |
-| Mid-scale step for 0.5 LSB | 0.2 to 0.8 LSB | 0.50 LSB | | | |
-| Total power at 16 MS/s | 400 uW | 318 uW | | | |
-| Integrator common mode after conversion 5 | 0.85 V min | 0.892 V | 0.894 V | 0.894 V | 0.890 V |
-| SHARE off to top-plate reset | 0.15 ns min | 1.62 ns | 1.62 ns | 1.62 ns | 1.60 ns |
-| Peak gate-to-drain voltage of an input finger | 1.32 V | 1.10 V | 1.01 V | 1.00 V | 1.20 V |
-| Codes after an overload, distance from mid-scale (LSB) | 3 LSB | 0.5 | | | |
+| Relative gain G at ±5 and ±30 mV (extracted) | 3.6 to 4.4 | 3.96 to 4.00 | 3.98 to 4.03 | 3.99 to 4.05 | 3.95 to 3.99 |
+| G with the integrator common mode 50 mV high (extracted) | 3.6 to 4.4 | 4.07 to 4.11 | 4.01 to 4.06 | 4.14 to 4.21 | 4.01 to 4.05 |
+| G with the integrator common mode 50 mV low (extracted) | 3.6 to 4.4 | 3.78 to 3.80 | 3.87 to 3.91 | 3.73 to 3.77 | 3.84 to 3.87 |
+| Comparator offset at the DAC input (extracted) | none | −0.23 to −0.38 mV | −0.33 to −0.34 mV | −0.35 to −0.41 mV | −0.13 to −0.30 mV |
+| Decision time at 1 mV either side of balance, CLKC to OUT (extracted) | 2.5 ns | | 0.93 to 1.03 ns | 1.30 to 1.42 ns | |
+| Time from the CLK pin to OUT, same run (extracted) | 2.5 ns | | 1.87 to 1.96 ns | 2.25 to 2.38 ns | |
+RESULTS_CONVERTER
 
-The 318 uW splits into 196 uW of logic, 72 uW of analog blocks and 50 uW from VREFP. At
-+0.7 and -0.7 of full scale the converter reads 217 and 38 at every corner (ideal 217.1 and
-37.9). The decision time meets its limit but misses the 1.5 ns stretch figure at ss_cold.
-The real-number model, the logic flow, the drawn core and the datasheet are not built yet;
-`signoff/pending` lists them with every other open item.
+The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
+the CLK pin misses the 1.8 ns design target at ss_cold by 0.45 to 0.58 ns. About 0.95 ns of it
+is the clock path (input buffer, phase flop, clock gate and CLKC driver). The drawn core measures
+191 × 118 um and passes DRC and LVS in its own configuration, whose row holds G at tt, ss_cold
+and ff_hot (`signoff/nssar_core.toml`, SIGNOFF PASS in the same CI run).
+
+Mismatch at 1.08 V slow comes from the `model` bench, which runs short comparator and DAC decks
+for each of 40 fixed seeds on the extracted core and the schematic array:
+
+| Figure, 40 samples | Limit | ss_hot | ss_cold |
+|---|---|---|---|
+| G of every sample at ±5 mV, the slope between two balance points | 3.6 to 4.4 | 3.83 to 4.19 | 3.86 to 4.25 |
+| Offset at the DAC input, σ (recorded, stretch bound 50 mV) | none | 33 mV | 33 mV |
+| Decision time at 1 mV either side of balance, CLKC to OUT | 2.5 ns | 0.93 to 1.03 ns | 1.29 to 1.43 ns |
+| σ(b8)/σ(b1) | near 8 | 7.6 | 7.4 |
+| CPU time a sample, mean and largest | 30 s | 19.1 and 25.9 s | 21.4 and 29.0 s |
+
+The weight spread of the MSB over the LSB is σ(b8)/σ(b1), with the weights normalised to 256
+units. Independent unit capacitors give about 8 on that scale, and one shared draw a bit would
+give about 64. The real-number model, its SNDR yield and agreement rows, the logic flow and the
+datasheet are not built yet. `signoff/pending` lists them with every other open item.
 
 ## Use
 
