@@ -264,7 +264,11 @@ capacitors' inner nodes flipped by about 0.5 mV from step to step. The 541 ns ca
 It ran through 600 ns with reltol 3e-4, and with ngspice's default abstol and vntol in place of
 the looser 100 pA and 10 uV that the ss_cold schematic run needed, but not with a larger itl4.
 The CI run of the drawn core then stopped the same way at 113 ns at ss_cold, the corner whose
-schematic run had needed the looser tolerances. With the defaults that window ran through 400 ns
-(310 s) and the ff, 1.08 V, 125 C window through 600 ns, so the converter decks now use ngspice's
-default abstol and vntol. The crossed corner has not been run again in full, and the case stays
-listed as open.
+schematic run had needed the looser tolerances, with Sparse and with KLU alike. With the default
+tolerances that window ran through, but the next CI run stopped at 1219 ns at ss_cold instead. A
+copy of the deck at tt with every node saved showed the comparator latch resolving a near tie
+(its nodes 0.1 mV apart as they fell) when Newton failed at every step size, and the stops at
+tt sat about 1.25 ns into a compare period. KLU ran a whole run at tt through with the looser
+tolerances (1,700 s), and reltol 3e-4 ran the 113 ns window at ss_cold through. The converter
+decks now use reltol 3e-4 with KLU, which costs about half as much CPU again. The cause is not
+found, and the case stays listed as open.
