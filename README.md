@@ -35,12 +35,15 @@ schematic, with estimated wire loads.
 
 ## Results
 
-Figures from the CI run of commit b662cf8 (`.ci/run` in a fresh clone, 2026-12-20). The
-comparator and the integrator network are the drawn core as Magic extracts it (capacitance
+The comparator and the integrator network are the drawn core as Magic extracts it (capacitance
 only). The DAC and the input switch are schematics with estimated wire loads, and the logic is
 co-simulated in Icarus (the power row runs it as Yosys-mapped kit cells at transistor level). So
 the comparator rows are extracted figures, and the converter rows come from an extracted core
-inside a schematic converter.
+inside a schematic converter. The comparator, power and mismatch figures come from the CI run of
+commit b662cf8 (`.ci/run` in a fresh clone, 2026-12-20), whose circuits are the ones here. That
+run was stopped after its ss_cold conversion deck stopped with "timestep too small", and the
+converter decks have since changed their solver settings only (design notes, "Timestep too small
+at a crossed corner"), so the converter rows name their own runs.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -50,7 +53,24 @@ inside a schematic converter.
 | Comparator offset at the DAC input (extracted) | none | −0.23 to −0.38 mV | −0.33 to −0.34 mV | −0.35 to −0.41 mV | −0.13 to −0.30 mV |
 | Decision time at 1 mV either side of balance, CLKC to OUT (extracted) | 2.5 ns | | 0.93 to 1.03 ns | 1.30 to 1.42 ns | |
 | Time from the CLK pin to OUT, same run (extracted) | 2.5 ns | | 1.87 to 1.96 ns | 2.25 to 2.38 ns | |
-RESULTS_CONVERTER
+
+| Converter row (extracted core) | Limit | tt | ss 1.08 V −40 C, fast passives | ff 1.32 V 125 C, slow passives |
+|---|---|---|---|---|
+| Level error at ±0.7 full scale, mean of 12 codes | 1.5 LSB | 0.1 | 0.1 | 0.02 to 0.1 |
+| Codes at +0.7 and −0.7 full scale (ideal 217.1 and 37.9) | | 217 and 38 | 217 and 38 | 217 and 37.9 |
+| Integrator common mode after conversion 5 | 0.85 V min | 0.895 V | 0.903 V | 0.891 V |
+| SHARE off to top-plate reset | 0.15 ns min | 1.59 ns | 1.61 ns | 1.60 ns |
+| Integrator step while SHARE is open | 0.1 mV | 0.032 mV | 0.042 mV | 0.020 mV |
+| Peak gate-to-drain voltage of an MSB input finger | 1.32 V | 1.10 V | 0.97 V | 1.20 V |
+| Peak drain-to-source voltage of the discharge switches | 1.32 V | | 0.63 V | 0.93 V |
+| CPU time of the run | | 1,700 s | 1,769 s | 1,885 s |
+
+The tt column is a `signoff sim signoff/amidband_nssar.toml conversion --corner tt` run with KLU at
+reltol 1e-3, and the two crossed columns are `make crossed` runs with Sparse and the looser
+tolerances (`signoff/crossed/record.txt`). Total power at tt is 373 uW against 400 uW (211 uW
+logic, 111 uW analog, 51 uW from VREFP), from the CI run of b662cf8. The comparator's energy
+roughly doubled with the drawn core, because its cross pairs and output stage are twice as wide.
+At ff, 1.08 V, 125 C the conversion deck stopped with "timestep too small" and is listed as open.
 
 The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
 the CLK pin misses the 1.8 ns design target at ss_cold by 0.45 to 0.58 ns. About 0.95 ns of it
@@ -92,10 +112,12 @@ ss devices with fast passives; ff devices with slow passives), two at a time, an
 The project needs the `signoff` command, which judges every figure against the specification's
 limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is
 on the list of open items in `signoff/pending`, which CI prints. CI runs `.ci/run`, which installs
-what it needs and calls `make test`. A whole CI run took 1418 s of wall time on 8 cores (2026-12-20);
-the converter benches take 983 to 1289 s of CPU each, over the plan's 20 minutes at tt and ff_hot
-and is listed as open. The `dac` bench (alpha, code gain, bit weights, tracking error) has no
-row of its own and runs with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
+what it needs and calls `make test`. The last CI run of the schematic core took 1,418 s of wall
+time on 8 cores. With the drawn core the converter decks take 1,700 s of CPU or more, over the
+plan's 15 minutes, and run with a 60-minute time-out, so a CI run now takes about an hour. Its
+wall time for this commit is not recorded here, because no CI run of it had finished when this
+was written. The `dac` bench (alpha, code gain, bit weights, tracking error) has no row of its
+own and runs with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
 
 ## Ports
 
