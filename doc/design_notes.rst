@@ -270,5 +270,27 @@ copy of the deck at tt with every node saved showed the comparator latch resolvi
 (its nodes 0.1 mV apart as they fell) when Newton failed at every step size, and the stops at
 tt sat about 1.25 ns into a compare period. KLU ran a whole run at tt through with the looser
 tolerances (1,700 s), and reltol 3e-4 ran the 113 ns window at ss_cold through. The converter
-decks now use reltol 3e-4 with KLU, which costs about half as much CPU again. The cause is not
-found, and the case stays listed as open.
+decks then used reltol 3e-4 with KLU, which costs about half as much CPU again, and the next CI
+run failed.
+
+A copy of the ss_cold deck with every node saved then showed that the 113 ns stop is no near
+tie: the top plates were 0.6 V apart, the latch had resolved, and SN had begun to rise when
+Newton failed at every step down to 5e-22 s. No net of the extracted core lacks a DC path. The
+same window ran through with the trapezoidal rule, with the schematic core, with trtol at 1,
+with rshunt 1e12 and with abstol 100 pA, but not with gmin 1e-11 or itl4 100, so the stop
+follows the exact trajectory and not one circuit fault. The converter decks now integrate with
+the trapezoidal rule at the default reltol: all four corners ran through on the drawn core,
+with mean codes 217 and 38 as with gear (generated decks run directly, two threads each).
+
+Reset clock late and over the supply in the drawn core
+------------------------------------------------------
+
+A copy of the conversion deck at ss_cold with every node saved showed the comparator's inner
+clock CLKB at 1.31 V, 0.23 V over VDD, 0.2 ns after CLKC began to rise, and still at 0.79 V
+0.57 ns after that start, so the tail equalizers stayed on into the compare. The extraction put 19.6 fF
+between CLKC and CLKB, whose spines ran side by side, and 48 fF on CLKB in all, against an
+inverter of 0.5 um NMOS. The spines now have VDD between them (9.3 fF left, extracted) and the
+inverter is 1 um NMOS and 2 um PMOS. One of 2 um NMOS and 4 um PMOS loaded CLKC so much that the
+decision time at ss_cold grew by 25 ps; the middle size left it at 1.31 to 1.43 ns and
+CLK-to-OUT at 2.27 to 2.39 ns (comparator_speed at ss_cold, extracted, against 1.30 to 1.42 and
+2.25 to 2.38 ns before).

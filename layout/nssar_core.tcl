@@ -171,7 +171,7 @@ set devices {
     {MK3    n 0.15 {OUTB VSS}   {OUT}}
     {MEB    n 2   {SB1 SB2}    {CLKB}}
     {MEA    n 0.5 {SA1 SA2}    {CLKB}}
-    {MI1    n 0.25 {VSS CLKB}  {CLKC}}
+    {MI1    n 0.5 {VSS CLKB}  {CLKC}}
     {NDUMMY n 0.5 {VSS VSS}    {VSS}}
 
     {RESETP p 1   {P VDD LP}   {CLKC CLKC}}
@@ -184,7 +184,7 @@ set devices {
     {MO3    p 3   {VDD OUTB VDD} {SPB SPB}}
     {MK2    p 0.3 {OUT VDD}     {OUTB}}
     {MK4    p 0.3 {OUTB VDD}    {OUT}}
-    {MI2    p 0.5 {VDD CLKB}   {CLKC}}
+    {MI2    p 1   {VDD CLKB}   {CLKC}}
     {PDUMMY p 1   {VDD VDD}    {VDD}}
 
     {M1     n 2   {INTP DACP INTP} {share_gate share_gate}}
@@ -239,8 +239,8 @@ set twins {P Q SA1 SA2 SB1 SB2 LP LN SP SN SPB SNB OUT OUTB DACP DACN INTP INTN}
 # comparator's nets pass.
 set local_spines {P SA1 SB1 LP SP SPB OUT DACP}
 
-set spines_left  {INTP VSS VDD CLKC CLKB SHARE RST}
-set spines_right {INTN VSS VDD CLKC CLKB VREFP share_gate switch_drive boost_bottom boost_top
+set spines_left  {INTP VSS CLKC VDD CLKB SHARE RST}
+set spines_right {INTN VSS CLKC VDD CLKB VREFP share_gate switch_drive boost_bottom boost_top
                   share_buf share_n share_late_n RST_B}
 
 set ports {DACP DACN INTP INTN SHARE RST CLKC OUT VREFP VDD VSS}

@@ -126,12 +126,15 @@ T {The latch regenerates in subthreshold at ss_cold. The drawn core puts
 about 20 fF of wiring on LP and LN, so the cross pairs are 12u: at 3u the
 decision took 2.3 ns from CLKC at ss_cold, extracted.} 1740 -300 0 0 0.2 0.2 {}
 T {Reset clock} 1300 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 100 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CLKB turns the tail equalizers off as CLKC rises. At 0.5u the NMOS let CLKB
+fall 0.4 ns late at ss_cold under 48 fF of drawn wiring, the equalizers
+stayed on into the compare.} 1300 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 100 0 0 {name=MI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 70 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1320 100 0 1 {name=l86 lab=CLKC}
 C {lab_pin.sym} 1360 130 0 0 {name=l87 lab=CLKB}
 C {lab_pin.sym} 1360 100 0 0 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 200 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 200 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 170 0 0 {name=l89 lab=CLKB}
 C {lab_pin.sym} 1320 200 0 1 {name=l90 lab=CLKC}
 C {lab_pin.sym} 1360 230 0 0 {name=l91 lab=VSS}
