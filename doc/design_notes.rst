@@ -278,9 +278,15 @@ tie: the top plates were 0.6 V apart, the latch had resolved, and SN had begun t
 Newton failed at every step down to 5e-22 s. No net of the extracted core lacks a DC path. The
 same window ran through with the trapezoidal rule, with the schematic core, with trtol at 1,
 with rshunt 1e12 and with abstol 100 pA, but not with gmin 1e-11 or itl4 100, so the stop
-follows the exact trajectory and not one circuit fault. The converter decks now integrate with
-the trapezoidal rule at the default reltol: all four corners ran through on the drawn core,
-with mean codes 217 and 38 as with gear (generated decks run directly, two threads each).
+follows the exact trajectory and not one circuit fault. With the trapezoidal rule at the
+default reltol all four corners ran through on the drawn core, with mean codes 217 and 38 as with
+gear (generated decks run directly, two threads each; CI run of 09b43ac), but make crossed at
+09b43ac stopped the same way at 666 ns at ff, 1.08 V, 125 C, just as TRACK began to rise in the
+input switch, with every node saved. That deck ran through with rshunt 1e12, with reltol 3e-4 and
+with gear at reltol 3e-4, and with the shunt it read level errors of 0.57 and 0.1 LSB (1,560 s of
+CPU, one thread). The converter decks now add the shunt, 1e12 ohm from every node to ground,
+which passed both stopping points at no cost in CPU. It draws 0.9 pA from a 0.9 V node, about
+45 nV on a top plate over one conversion.
 
 Reset clock late and over the supply in the drawn core
 ------------------------------------------------------
@@ -294,3 +300,26 @@ inverter is 1 um NMOS and 2 um PMOS. One of 2 um NMOS and 4 um PMOS loaded CLKC 
 decision time at ss_cold grew by 25 ps; the middle size left it at 1.31 to 1.43 ns and
 CLK-to-OUT at 2.27 to 2.39 ns (comparator_speed at ss_cold, extracted, against 1.30 to 1.42 and
 2.25 to 2.38 ns before).
+
+Converter decks still over 15 minutes of CPU
+--------------------------------------------
+
+The plan asks for 15 minutes of CPU a converter deck. A 400 ns window at tt (generated deck,
+gear at the default reltol) spent 212 of 244 s loading devices and took 5.2 Newton iterations
+an accepted timepoint. Between 100 and 250 ns it took about 65 timepoints a 3.125 ns clock
+period, half of them in the 250 ps after the two CLK edges. The netlist holds about 750 kit MOSFETs: 342 in the two DACs, 126 in the
+extracted core, 58 in the input switches and about 220 in the logic's interface cells and the
+output loads. 32 conversions of 20 periods at 65 timepoints and 5 iterations make about 210,000
+iterations, and at about 7 us a MOSFET an iteration that is near 1,100 s before anything else.
+Three attempts were recorded:
+
+- The maximum step went from 0.1 to 0.4 ns (20 % fewer timepoints, same codes; see above).
+- One instance a bit in place of one a unit capacitor, in generated decks only, took 5 to 10 %
+  off (2,205 against 2,440 s at tt and 1,887 against 1,986 s at ss_cold, two threads each) and
+  would lose the independent unit draws of the mismatch run, so the array keeps its units.
+- The trapezoidal rule at the default reltol, which the decks now use, took 1,295 to 1,674 s of
+  CPU (CI run of 09b43ac, one thread), against 1,700 s with gear at tt and about half as much
+  again at reltol 3e-4.
+
+Reaching 15 minutes needs fewer devices or fewer timepoints a period than the 32 conversions of
+the locked rows allow, so the decks keep their 60-minute time-out and the item stays open.
