@@ -282,9 +282,10 @@ follows the exact trajectory and not one circuit fault. With the trapezoidal rul
 default reltol all four corners ran through on the drawn core, with mean codes 217 and 38 as with
 gear (generated decks run directly, two threads each; CI run of 09b43ac), but make crossed at
 09b43ac stopped the same way at 666 ns at ff, 1.08 V, 125 C, just as TRACK began to rise in the
-input switch, with every node saved. That deck ran through with rshunt 1e12, with reltol 3e-4 and
-with gear at reltol 3e-4, and with the shunt it read level errors of 0.57 and 0.1 LSB (1,560 s of
-CPU, one thread). The converter decks now add the shunt, 1e12 ohm from every node to ground,
+input switch, with every node saved. Copies of that deck passed 666 ns with rshunt 1e12, with
+reltol 3e-4 and with gear at reltol 3e-4 (the last two stopped by hand after 25 minutes of CPU),
+and with the shunt it ran through and read level errors of 0.57 and 0.1 LSB (1,560 s of CPU,
+one thread). The converter decks now add the shunt, 1e12 ohm from every node to ground,
 which passed both stopping points at no cost in CPU. It draws 0.9 pA from a 0.9 V node, about
 45 nV on a top plate over one conversion.
 
