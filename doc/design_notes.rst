@@ -285,17 +285,22 @@ gear (generated decks run directly, two threads each; CI run of 09b43ac), but ma
 input switch, with every node saved. Copies of that deck passed 666 ns with rshunt 1e12, with
 reltol 3e-4 and with gear at reltol 3e-4 (the last two stopped by hand after 25 minutes of CPU),
 and with the shunt it ran through and read level errors of 0.57 and 0.1 LSB (1,560 s of CPU,
-one thread). The converter decks now add the shunt, 1e12 ohm from every node to ground,
-which passed both stopping points at no cost in CPU. It draws 0.9 pA from a 0.9 V node, about
-45 nV on a top plate over one conversion.
+one thread; the conversion run of make crossed at 5dc05a2 gave the same figures and met every
+converter row at that corner). The shunt, 1e12 ohm from every node to ground, draws 0.9 pA from a 0.9 V node, about 45 nV on a
+top plate over one conversion, and passed both stopping points at no cost in CPU. But the CI run
+of 5dc05a2, which added it to the converter decks, stopped the tt conversion the same way at
+1,687 ns, where the run without it had gone through. So each setting stops somewhere else, and
+none is shown to be free of it. The decks keep the trapezoidal rule without the shunt, which ran
+every deck of CI through (CI run of 09b43ac), and the crossed deck at ff, 1.08 V, 125 C stays
+listed, with its shunted run as the figures at that corner.
 
 Reset clock late and over the supply in the drawn core
 ------------------------------------------------------
 
 A copy of the conversion deck at ss_cold with every node saved showed the comparator's inner
 clock CLKB at 1.31 V, 0.23 V over VDD, 0.2 ns after CLKC began to rise, and still at 0.79 V
-0.57 ns after that start, so the tail equalizers stayed on into the compare. The extraction put 19.6 fF
-between CLKC and CLKB, whose spines ran side by side, and 48 fF on CLKB in all, against an
+0.57 ns after that start, so the tail equalizers stayed on into the compare. The extraction put
+19.6 fF between CLKC and CLKB, whose spines ran side by side, and 48 fF on CLKB in all, against an
 inverter of 0.5 um NMOS. The spines now have VDD between them (9.3 fF left, extracted) and the
 inverter is 1 um NMOS and 2 um PMOS. One of 2 um NMOS and 4 um PMOS loaded CLKC so much that the
 decision time at ss_cold grew by 25 ps; the middle size left it at 1.31 to 1.43 ns and
