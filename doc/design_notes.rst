@@ -305,7 +305,9 @@ inverter of 0.5 um NMOS. The spines now have VDD between them (9.3 fF left, extr
 inverter is 1 um NMOS and 2 um PMOS. One of 2 um NMOS and 4 um PMOS loaded CLKC so much that the
 decision time at ss_cold grew by 25 ps; the middle size left it at 1.31 to 1.43 ns and
 CLK-to-OUT at 2.27 to 2.39 ns (comparator_speed at ss_cold, extracted, against 1.30 to 1.42 and
-2.25 to 2.38 ns before).
+2.25 to 2.38 ns before). With the equalizers off before the compare, the mismatch run's offset
+spread went from 33 to 35 and 38 mV and the gain range from 3.83 to 4.25 to 3.72 to 4.31
+(model bench, CI runs of b662cf8 and d3df994), inside the rows.
 
 Converter decks still over 15 minutes of CPU
 --------------------------------------------
@@ -324,8 +326,8 @@ Three attempts were recorded:
   off (2,205 against 2,440 s at tt and 1,887 against 1,986 s at ss_cold, two threads each) and
   would lose the independent unit draws of the mismatch run, so the array keeps its units.
 - The trapezoidal rule at the default reltol, which the decks now use, took 1,295 to 1,674 s of
-  CPU (CI run of 09b43ac, one thread), against 1,700 s with gear at tt and about half as much
-  again at reltol 3e-4.
+  CPU (CI run of 09b43ac, one thread) and 1,197 to 1,581 s in the CI run of d3df994, against
+  1,700 s with gear at tt and about half as much again at reltol 3e-4.
 
 Reaching 15 minutes needs fewer devices or fewer timepoints a period than the 32 conversions of
 the locked rows allow, so the decks keep their 60-minute time-out and the item stays open.

@@ -39,41 +39,45 @@ The comparator and the integrator network are the drawn core as Magic extracts i
 only). The DAC and the input switch are schematics with estimated wire loads, and the logic is
 co-simulated in Icarus (the power row runs it as Yosys-mapped kit cells at transistor level). So
 the comparator rows are extracted figures, and the converter rows come from an extracted core
-inside a schematic converter. The comparator, power and mismatch figures come from the CI run of
-commit b662cf8 (`.ci/run` in a fresh clone, 2026-12-20), whose circuits are the ones here. That
-run was stopped after its ss_cold conversion deck stopped with "timestep too small", and the
-converter decks have since changed their solver settings only (design notes, "Timestep too small
-at a crossed corner"), so the converter rows name their own runs.
+inside a schematic converter. Every figure below comes from the CI run of commit d3df994 (`.ci/run`
+in a fresh clone, 2026-12-21), except the three crossed columns, which come from `make crossed` at
+the same commit (`signoff/crossed/record.txt`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Relative gain G at ±5 and ±30 mV (extracted) | 3.6 to 4.4 | 3.96 to 4.00 | 3.98 to 4.03 | 3.99 to 4.05 | 3.95 to 3.99 |
-| G with the integrator common mode 50 mV high (extracted) | 3.6 to 4.4 | 4.07 to 4.11 | 4.01 to 4.06 | 4.14 to 4.21 | 4.01 to 4.05 |
-| G with the integrator common mode 50 mV low (extracted) | 3.6 to 4.4 | 3.78 to 3.80 | 3.87 to 3.91 | 3.73 to 3.77 | 3.84 to 3.87 |
-| Comparator offset at the DAC input (extracted) | none | −0.23 to −0.38 mV | −0.33 to −0.34 mV | −0.35 to −0.41 mV | −0.13 to −0.30 mV |
-| Decision time at 1 mV either side of balance, CLKC to OUT (extracted) | 2.5 ns | | 0.93 to 1.03 ns | 1.30 to 1.42 ns | |
-| Time from the CLK pin to OUT, same run (extracted) | 2.5 ns | | 1.87 to 1.96 ns | 2.25 to 2.38 ns | |
+| Relative gain G at ±5 and ±30 mV (extracted) | 3.6 to 4.4 | 3.97 to 4.01 | 4.00 to 4.05 | 3.99 to 4.05 | 3.95 to 4.00 |
+| G with the integrator common mode 50 mV high (extracted) | 3.6 to 4.4 | 4.02 to 4.08 | 3.95 to 4.00 | 4.04 to 4.10 | 3.99 to 4.03 |
+| G with the integrator common mode 50 mV low (extracted) | 3.6 to 4.4 | 3.83 to 3.86 | 3.96 to 4.00 | 3.82 to 3.86 | 3.87 to 3.90 |
+| Comparator offset at the DAC input (extracted) | none | −0.20 to −0.38 mV | −0.34 to −0.38 mV | −0.29 to −0.41 mV | −0.27 to −0.38 mV |
+| Decision time at 1 mV either side of balance, CLKC to OUT (extracted) | 2.5 ns | | 0.94 to 1.03 ns | 1.31 to 1.43 ns | |
+| Time from the CLK pin to OUT, same run (extracted) | 2.5 ns | | 1.88 to 1.98 ns | 2.27 to 2.39 ns | |
 
-| Converter row (extracted core) | Limit | tt | ss 1.08 V −40 C, fast passives | ff 1.32 V 125 C, slow passives |
-|---|---|---|---|---|
-| Level error at ±0.7 full scale, mean of 12 codes | 1.5 LSB | 0.1 | 0.1 | 0.02 to 0.1 |
-| Codes at +0.7 and −0.7 full scale (ideal 217.1 and 37.9) | | 217 and 38 | 217 and 38 | 217 and 37.9 |
-| Integrator common mode after conversion 5 | 0.85 V min | 0.895 V | 0.903 V | 0.891 V |
-| SHARE off to top-plate reset | 0.15 ns min | 1.59 ns | 1.61 ns | 1.60 ns |
-| Integrator step while SHARE is open | 0.1 mV | 0.032 mV | 0.042 mV | 0.020 mV |
-| Peak gate-to-drain voltage of an MSB input finger | 1.32 V | 1.10 V | 0.97 V | 1.20 V |
-| Peak drain-to-source voltage of the discharge switches | 1.32 V | | 0.63 V | 0.93 V |
-| CPU time of the run | | 1,700 s | 1,769 s | 1,885 s |
+| Converter row (extracted core) | Limit | tt | ss_hot | ss_cold | ff_hot | ss 1.08 V −40 C, fast passives | ff 1.32 V 125 C, slow passives | ff 1.08 V 125 C |
+|---|---|---|---|---|---|---|---|---|
+| Level error at ±0.7 full scale, mean of 12 codes | 1.5 LSB | 0.1 | 0.1 | 0.1 | 0.02 to 0.1 | 0.1 | 0.1 | stopped (see below) |
+| Mean codes at +0.7 and −0.7 full scale | | 217 and 38 | 217 and 38 | 217 and 38 | 217 and 37.9 | 217 and 38 | 217 and 38 | |
+| Integrator common mode after conversion 5 | 0.85 V min | 0.899 V | 0.902 V | 0.902 V | 0.891 V | 0.903 V | 0.891 V | |
+| SHARE off to top-plate reset | 0.15 ns min | 1.62 ns | 1.59 ns | 1.61 ns | 1.59 ns | 1.60 ns | 1.59 ns | |
+| Integrator step while SHARE is open | 0.1 mV | 0.022 mV | 0.039 mV | 0.039 mV | 0.022 mV | 0.044 mV | 0.020 mV | |
+| Peak gate-to-drain voltage of an MSB input finger | 1.32 V | 1.09 V | 0.99 V | 0.99 V | 1.17 V | 0.97 V | 1.19 V | |
+| Peak drain-to-source voltage of the discharge switches | 1.32 V | 0.76 V | 0.67 V | 0.66 V | 0.88 V | 0.64 V | 0.90 V | |
+| CPU time of the run, one thread | | 1,581 s | 1,197 s | 1,208 s | 1,412 s | 1,236 s | 1,413 s | |
 
-The tt column is a `signoff sim signoff/amidband_nssar.toml conversion --corner tt` run with KLU at
-reltol 1e-3, and the two crossed columns are `make crossed` runs with Sparse and the looser
-tolerances (`signoff/crossed/record.txt`). Total power at tt is 373 uW against 400 uW (211 uW
-logic, 111 uW analog, 51 uW from VREFP), from the CI run of b662cf8. The comparator's energy
-roughly doubled with the drawn core, because its cross pairs and output stage are twice as wide.
-At ff, 1.08 V, 125 C the conversion deck stopped with "timestep too small" and is listed as open.
+At ff, 1.08 V, 125 C the conversion deck stops with ngspice's "timestep too small" at 666 ns,
+where Newton fails at every step size as TRACK rises. The conversion run of `make crossed` at
+commit 5dc05a2, whose decks added 1e12 ohm from every node to ground, ran through there: level
+errors 0.57 and 0.1 LSB (mean codes 217.67 and 38), integrator common mode 0.900 V, SHARE-to-reset
+gap 1.62 ns, integrator step 0.028 mV, finger 0.96 V and discharge switches 0.66 V, every row met.
+The same shunt stopped the tt deck at 1,687 ns, so the decks run without it and the stop is
+listed as open (design notes, "Timestep too small at a crossed corner").
+
+The ideal codes at ±0.7 of full scale are 217.1 and 37.9. The mid-scale step for inputs 0.5 LSB
+apart is 0.75 LSB at tt (limit 0.2 to 0.8 LSB; 0.50 LSB on the schematic core with gear), and
+the overload recovery is 0.5 LSB at tt (limit 3 LSB). Total power at tt is 371 uW against
+400 uW (210 uW logic, 110 uW analog, 51 uW from VREFP).
 
 The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
-the CLK pin misses the 1.8 ns design target at ss_cold by 0.45 to 0.58 ns. About 0.95 ns of it
+the CLK pin misses the 1.8 ns design target at ss_cold by 0.47 to 0.59 ns. About 0.95 ns of it
 is the clock path (input buffer, phase flop, clock gate and CLKC driver). The drawn core measures
 191 × 118 um and passes DRC and LVS in its own configuration, whose row holds G at tt, ss_cold
 and ff_hot (`signoff/nssar_core.toml`, SIGNOFF PASS in the same CI run).
@@ -83,11 +87,11 @@ for each of 40 fixed seeds on the extracted core and the schematic array:
 
 | Figure, 40 samples | Limit | ss_hot | ss_cold |
 |---|---|---|---|
-| G of every sample at ±5 mV, the slope between two balance points | 3.6 to 4.4 | 3.83 to 4.19 | 3.86 to 4.25 |
-| Offset at the DAC input, σ (recorded, stretch bound 50 mV) | none | 33 mV | 33 mV |
-| Decision time at 1 mV either side of balance, CLKC to OUT | 2.5 ns | 0.93 to 1.03 ns | 1.29 to 1.43 ns |
-| σ(b8)/σ(b1) | near 8 | 7.6 | 7.4 |
-| CPU time a sample, mean and largest | 30 s | 19.1 and 25.9 s | 21.4 and 29.0 s |
+| G of every sample at ±5 mV, the slope between two balance points | 3.6 to 4.4 | 3.74 to 4.31 | 3.72 to 4.27 |
+| Offset at the DAC input, σ (recorded, stretch bound 50 mV) | none | 37.8 mV | 35.2 mV |
+| Decision time at 1 mV either side of balance, CLKC to OUT | 2.5 ns | 0.94 to 1.04 ns | 1.29 to 1.46 ns |
+| σ(b8)/σ(b1) | near 8 | 7.5 | 7.4 |
+| CPU time a sample, mean and largest | 30 s | 21.5 and 27.1 s | 18.6 and 24.5 s |
 
 The weight spread of the MSB over the LSB is σ(b8)/σ(b1), with the weights normalised to 256
 units. Independent unit capacitors give about 8 on that scale, and one shared draw a bit would
@@ -112,12 +116,11 @@ ss devices with fast passives; ff devices with slow passives), two at a time, an
 The project needs the `signoff` command, which judges every figure against the specification's
 limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is
 on the list of open items in `signoff/pending`, which CI prints. CI runs `.ci/run`, which installs
-what it needs and calls `make test`. The last CI run of the schematic core took 1,418 s of wall
-time on 8 cores. With the drawn core the converter decks take 1,700 s of CPU or more, over the
-plan's 15 minutes, and run with a 60-minute time-out, so a CI run now takes about an hour. Its
-wall time for this commit is not recorded here, because no CI run of it had finished when this
-was written. The `dac` bench (alpha, code gain, bit weights, tracking error) has no row of its
-own and runs with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
+what it needs and calls `make test`. The CI run of commit d3df994 took 2,747 s of wall time on 8 cores
+while `make crossed` ran beside it, two runs at a time. Its converter decks took 1,197 to 1,581 s of
+CPU each, over the plan's 15 minutes, and run with a 60-minute time-out, so they set the CI time.
+The `dac` bench (alpha, code gain, bit weights, tracking error) has no row of its own and runs
+with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
 
 ## Ports
 
