@@ -281,13 +281,14 @@ with rshunt 1e12 and with abstol 100 pA, but not with gmin 1e-11 or itl4 100, so
 follows the exact trajectory and not one circuit fault. With the trapezoidal rule at the
 default reltol all four corners ran through on the drawn core, with mean codes 217 and 38 as with
 gear (generated decks run directly, two threads each; CI run of 09b43ac), but make crossed at
-09b43ac stopped the same way at 666 ns at ff, 1.08 V, 125 C, just as TRACK began to rise in the
-input switch, with every node saved. Copies of that deck passed 666 ns with rshunt 1e12, with
-reltol 3e-4 and with gear at reltol 3e-4 (the last two stopped by hand after 25 minutes of CPU),
-and with the shunt it ran through and read level errors of 0.57 and 0.1 LSB (1,560 s of CPU,
-one thread; the conversion run of make crossed at 5dc05a2 gave the same figures and met every
-converter row at that corner). The shunt, 1e12 ohm from every node to ground, draws 0.9 pA from a 0.9 V node, about 45 nV on a
-top plate over one conversion, and passed both stopping points at no cost in CPU. But the CI run
+09b43ac stopped the same way at 666 ns at ff, 1.08 V, 125 C. A copy with every node saved
+stopped just as TRACK began to rise in the input switch. Copies of that deck passed 666 ns with
+rshunt 1e12, with reltol 3e-4 and with gear at reltol 3e-4 (the last two stopped by hand after
+25 minutes of CPU), and with the shunt it ran through and read level errors of 0.57 and 0.1 LSB
+(1,560 s of CPU, one thread; the conversion run of make crossed at 5dc05a2 gave the same figures
+and met every converter row at that corner). The shunt, 1e12 ohm from every node to ground,
+draws 0.9 pA from a 0.9 V node, about 45 nV on a top plate over one conversion, and passed both
+stopping points at no cost in CPU. But the CI run
 of 5dc05a2, which added it to the converter decks, stopped the tt conversion the same way at
 1,687 ns, where the run without it had gone through. So each setting stops somewhere else, and
 none is shown to be free of it. The decks keep the trapezoidal rule without the shunt, which ran
