@@ -134,9 +134,9 @@ specification.
      - blocks the 30-minute CI
      - The maximum step is 0.4 ns between edges (20 % fewer timepoints, same codes), and the
        decks integrate with the trapezoidal rule, which took 1,197 to 1,581 s a deck with the
-       extracted core (CI run of d3df994) against 1,700 s with gear. Device loads are 87 % of the time, and about
-       750 MOSFETs over 32 conversions set a floor near 1,100 s, so the 15-minute target stays
-       open (converter_cpu) with three attempts in the design notes.
+       extracted core (CI run of d3df994) against 1,700 s with gear. Device loads are 87 % of
+       the time, and about 750 MOSFETs over 32 conversions set a floor near 1,100 s, so the
+       15-minute target stays open (converter_cpu) with three attempts in the design notes.
      - cpu_time_s of every deck; the CI wall time in the README.
    * - R14
      - The documents lagged the design. The review table called the share switch a
