@@ -7,11 +7,6 @@ overload: 16 conversions at 1.0 V differential, past the 0.9 V full scale, then 
 .model nssar_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/nssar_sar_cosim.vvp"] delay={tlogic}
 .include $ROOT/benches/converter_testbench.inc
 
-* Trapezoidal integration at the default reltol, with KLU. With gear the drawn core's run stopped with "timestep
-* too small" at 113 ns at ss_cold, where Newton failed at every step size just after a clean decision; the
-* trapezoidal rule ran that point and all four corners through with the same codes. It stops at 666 ns at the
-* crossed corner ff, 1.08 V, 125 C, which stays listed as open (design notes).
-.option method=trap klu
 .control
 save vdd d7 d6 d5 d4 d3 d2 d1 d0 dvalid
 * XSPICE cuts trtol to 1 whenever A devices exist; ours are digital and set their own breakpoints
