@@ -9,7 +9,7 @@ CELLS := nssar_bootstrap nssar_dac nssar_integrator nssar_comparator nssar_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/amidband_nssar.toml
 
-.PHONY: all netlist conversion test signoff clean
+.PHONY: all netlist conversion model-test test signoff clean
 
 all: conversion
 
@@ -23,11 +23,15 @@ conversion: netlist logic layout
 	@grep '^code ' build/signoff/amidband_nssar.sim.conversion/spec/conversion/tt/run.log
 
 # what CI runs: the project's own tests, then signoff on every configuration
-test: netlist logic logic-test layout
+test: netlist logic logic-test model-test layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# spectrum code on synthetic sines
+model-test:
+	python3 tests/model/test_spectrum.py
 
 # the core's netlist holds its two blocks
 build/xschem/nssar_core.spice: xschem/nssar_comparator.sch xschem/nssar_integrator.sch \
