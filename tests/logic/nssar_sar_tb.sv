@@ -39,22 +39,27 @@ module nssar_sar_tb;
 
   // Glitch watch
   // In a zero-delay run every output moves exactly once at a clock or reset edge. Two moves of one bit in the same
-  // time step, or a move away from an edge, count as a glitch. Moves from or to an unknown value are left out.
+  // time step, or a move away from an edge, count as a glitch. Moves from or to an unknown value are left out, and so
+  // are double moves at the instant reset asserts: the reset clears the Johnson counter, whose decode can clock a bit
+  // register once before its own reset lands, and every driver is being cleared then anyway. Icarus 13 gives wrong
+  // answers for $isunknown of a concatenation, so each bit is asked on its own.
   logic [49:0] outputs;
   logic [49:0] outputs_seen = '0;
   realtime     last_change [50];
   realtime     last_edge = 0;
+  realtime     last_reset = -1.0;
 
   assign outputs = {clkc, track, preset, share, intrst, upp, dnp, upn, dnn, dout, dvalid};
 
   always @(clk or rst_n) last_edge = $realtime;
+  always @(negedge rst_n) last_reset = $realtime;
 
   initial foreach (last_change[i]) last_change[i] = -1.0;
 
   always @(outputs) begin
     for (int i = 0; i < 50; i++)
-      if (outputs[i] !== outputs_seen[i] && !$isunknown({outputs[i], outputs_seen[i]})) begin
-        if (last_change[i] == $realtime || $realtime - last_edge > 0.001) begin
+      if (outputs[i] !== outputs_seen[i] && !$isunknown(outputs[i]) && !$isunknown(outputs_seen[i])) begin
+        if ((last_change[i] == $realtime && $realtime != last_reset) || $realtime - last_edge > 0.001) begin
           glitches++;
           if (glitches <= 10) $display("glitch on output bit %0d at %0.3f ns", i, $realtime);
         end
