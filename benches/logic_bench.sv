@@ -14,6 +14,7 @@ module logic_bench;
   localparam real     GAIN = 4.0;
   localparam real     SHARE = 0.2;
   localparam int      MOST_CONVERSIONS = 4096;
+  localparam realtime OUTPUT_DELAY = 0.5ns;
 
   // Below this distance from a threshold rounding may decide either way, and both neighbours pass.
   localparam real     TIE_LSB = 1e-6;
@@ -95,7 +96,7 @@ module logic_bench;
   int      period = 0;
   realtime p1_time = -1;
   realtime p11_time = -1;
-  realtime reset_time = 0;
+  realtime reset_time = -1;
   event    p1_event;
 
   always @(posedge clk)
@@ -203,20 +204,25 @@ module logic_bench;
   end
 
   // Output edges
-  // DOUT and a rising DVALID move only at P1 rising, a falling DVALID at P11 rising, and both when reset asserts.
+  // DOUT and a rising DVALID move only at P1 rising, a falling DVALID at P11 rising, and both when reset asserts,
+  // each within the model's output delay.
+  function automatic bit just_after(realtime moment);
+    return moment >= 0 && $realtime >= moment && $realtime - moment <= OUTPUT_DELAY;
+  endfunction
+
   logic [7:0] dout_seen = 'x;
   logic       dvalid_seen = 'x;
 
   always @(dout) begin
     if (supply_ok() && !$isunknown(dout) && !$isunknown(dout_seen))
-      check($realtime == p1_time || $realtime == reset_time,
+      check(just_after(p1_time) || just_after(reset_time),
             $sformatf("DOUT moved from %0d to %0d away from P1", dout_seen, dout));
     dout_seen = dout;
   end
 
   always @(dvalid) begin
     if (supply_ok() && !$isunknown(dvalid) && !$isunknown(dvalid_seen))
-      check(dvalid ? $realtime == p1_time : $realtime == p11_time || $realtime == reset_time,
+      check(dvalid ? just_after(p1_time) : just_after(p11_time) || just_after(reset_time),
             $sformatf("DVALID %s away from its edge", dvalid ? "rose" : "fell"));
     dvalid_seen = dvalid;
   end
