@@ -30,17 +30,33 @@ module logic_bench;
   logic [7:0] dout;
   logic       dvalid;
 
-  // Noise off and ideal blocks, so that the codes follow the loop's equations
+  // Ideal blocks and no noise, so that the codes follow the loop's equations
+  // A temperature of absolute zero silences the kT/C noise of the arrays and of sharing, and a zero time constant
+  // lets every comparison decide within its half period.
   nssar_model #(
-    .GAIN       (GAIN),
-    .SHARE_RATIO(SHARE),
-    .ALPHA      (0.98)
+    .WEIGHT_B8       (128.0),
+    .WEIGHT_B7       (64.0),
+    .WEIGHT_B6       (32.0),
+    .WEIGHT_B5       (16.0),
+    .WEIGHT_B4       (8.0),
+    .WEIGHT_B3       (4.0),
+    .WEIGHT_B2       (2.0),
+    .WEIGHT_B1       (1.0),
+    .WEIGHT_B0       (1.0),
+    .SHARE_RATIO     (SHARE),
+    .TEMPERATURE_C   (-273.15),
+    .GAIN_5MV        (GAIN),
+    .GAIN_30MV       (GAIN),
+    .OFFSET_V        (0.0),
+    .NOISE_V         (0.0),
+    .DECISION_TAU_NS (0.0)
   ) dut (.*);
 
   int failures = 0;
   int unknown_outputs = 0;
   int checks = 0;
   int codes_compared = 0;
+  int codes_at_threshold = 0;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -165,10 +181,11 @@ module logic_bench;
       return;
     end
     codes_seen[dout] = 1'b1;
-    if (closest[number] < TIE_LSB)
+    if (closest[number] < TIE_LSB) begin
+      codes_at_threshold++;
       check(dout >= code - 1 && dout <= code + 1,
             $sformatf("conversion %0d: code %0d, reference %0d at a threshold", number, dout, code));
-    else
+    end else
       check(dout == code, $sformatf("conversion %0d: code %0d, reference %0d", number, dout, code));
     case (expected[number])
       TOP:     check(dout == 255, $sformatf("conversion %0d: code %0d above full scale", number, dout));
@@ -298,7 +315,8 @@ module logic_bench;
     foreach (codes_seen[code]) check(codes_seen[code], $sformatf("code %0d never seen", code));
     check(codes_compared > 1250, $sformatf("only %0d codes compared", codes_compared));
 
-    $display("logic bench finished: %0d checks, %0d codes compared", checks, codes_compared);
+    $display("logic bench finished: %0d checks, %0d codes compared, %0d of them at a threshold", checks,
+             codes_compared, codes_at_threshold);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
