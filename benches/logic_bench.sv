@@ -165,7 +165,8 @@ module logic_bench;
   endtask
 
   always @(negedge clk)
-    if (rst_n === 1'b1 && conversion > 0 && conversion < MOST_CONVERSIONS && period == 3) predict(conversion, (vinp - vinn) / LSB);
+    if (rst_n === 1'b1 && conversion > 0 && conversion < MOST_CONVERSIONS && period == 3)
+      predict(conversion, (vinp - vinn) / LSB);
 
   task automatic check_code(int number);
     int code;
@@ -291,7 +292,7 @@ module logic_bench;
     repeat (8) @(posedge clk);
     for (int step = 1; step <= 12; step++) begin
       @(posedge clk);
-      #0.3ns vdd = 0.1 * step;
+      #0.3ns vdd = VDD * step / 12;
     end
     repeat (10) @(posedge clk);
     release_reset();
