@@ -1,9 +1,11 @@
-* nssar_core comparator decision time at 1 mV either side of its offset
+* nssar_core comparator decision time at 1 mV either side of its offset, and at 10 mV
 
 * dac_offset is the DAC-input offset from comparator_gain (mean of its two balance points). The trial sits
 * 1 mV below it (side = -1, OUT rises) or above it (side = 1, OUT falls), and OUT starts at the other level.
+* A last rising trial at large_overdrive gives the slope of the decision time against the log of the input.
 .param dac_offset=0
 .param overdrive=1m
+.param large_overdrive=10m
 .param side=-1
 .param out_start=0
 
@@ -54,31 +56,52 @@ Xl12 l12 out vdl 0 vdl 0 sg13g2_a21o_1
 .ic v(out)={out_start}
 
 .csparam supply = {vdd}
+.csparam large_overdrive = {large_overdrive}
 
 .control
-save clkc out
+save clkc out xdut.xcomparator_lp xdut.xcomparator_ln
 let half = supply/2
 let rise_time = 0
+let fall_time = 0
+let integration_time = 0
 
 * below the offset, OUT rises
-tran 20p 3.3n
+* The integration ends as the latch starts to regenerate, taken where its common mode has fallen 10% below VDD.
+tran 20p 2.8n
 meas tran rise_delay trig v(clkc) val=$&half rise=1 targ v(out) val=$&half rise=1
+let latch_cm = (v(xdut.xcomparator_lp) + v(xdut.xcomparator_ln))/2
+let latch_start = 0.9*supply
+meas tran latch_delay trig v(clkc) val=$&half rise=1 targ latch_cm val=$&latch_start fall=1
 let rise_time = rise_delay
+let integration_time = latch_delay
 destroy all
 
 * above the offset, OUT falls
 alterparam side = 1
 alterparam out_start = $&supply
 reset
-tran 20p 3.3n
+tran 20p 2.8n
 meas tran fall_delay trig v(clkc) val=$&half rise=1 targ v(out) val=$&half fall=1
+let fall_time = fall_delay
+destroy all
+
+* far below the offset, OUT rises, well before the 1 mV decisions
+alterparam side = -1
+alterparam out_start = 0
+alterparam overdrive = $&large_overdrive
+reset
+tran 20p 2.3n
+meas tran large_delay trig v(clkc) val=$&half rise=1 targ v(out) val=$&half rise=1
 
 * CPU time of this process from /proc, in 10 ms ticks
 shell sh $ROOT/benches/cpu_time.sh
 let decision_time_ns = rise_time*1e9
 print decision_time_ns
-let decision_time_ns = fall_delay*1e9
+let decision_time_ns = fall_time*1e9
 print decision_time_ns
+let decision_time_large_ns = large_delay*1e9
+let integration_time_ns = integration_time*1e9
+print decision_time_large_ns integration_time_ns
 .endc
 
 .end

@@ -2,9 +2,11 @@
 
 * common_mode_pairs = 1 adds the pairs with the integrator common mode 50 mV high and low;
 * small_vint > 0 adds a pair at that integrator input, which then gives the offset;
+* large_vint > 0 adds one last point at +large_vint, whose G is taken against the offset printed;
 * each balance point is bracketed to resolution times the integrator input
 .param common_mode_pairs=1
 .param small_vint=0
+.param large_vint=0
 .param resolution=0.02
 
 .option noopiter
@@ -13,6 +15,7 @@
 .csparam supply = {vdd}
 .csparam common_mode_pairs = {common_mode_pairs}
 .csparam small_vint = {small_vint}
+.csparam large_vint = {large_vint}
 .csparam resolution_share = {resolution}
 
 * drawn core, with C_INT inside; share and integrator preset held off
@@ -83,6 +86,12 @@ if common_mode_pairs > 0
   let cm_offset[points + 2] = -0.05
   let cm_offset[points + 3] = -0.05
   let points = points + 4
+end
+let large_point = -1
+if large_vint > 0
+  let large_point = points
+  let int_input[points] = large_vint
+  let points = points + 1
 end
 
 let half = supply/2
@@ -377,6 +386,10 @@ else
     print relative_gain
   end
   print offset_mv comparisons
+  if large_point > 0
+    let relative_gain_large = (offset_mv/1000 - balance[large_point])/large_vint
+    print relative_gain_large
+  end
   if cm_pair > 0
     let first = 2*cm_pair
     let relative_gain_cm_high = (balance[first + 1] - balance[first])/(2*vint)

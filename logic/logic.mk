@@ -50,3 +50,16 @@ logic-test: $(LOGIC_BUILD)/nssar_sar_tb.vvp $(LOGIC_BUILD)/nssar_sar_mapped_tb.v
 	tclsh tests/logic/test_verilog_to_spice.tcl
 	vvp -n $(LOGIC_BUILD)/nssar_sar_mapped_tb.vvp
 	vvp -n $(LOGIC_BUILD)/nssar_sar_tb.vvp
+
+# Real-number model: Icarus images of its sine and level runs with the default figures
+# The model and agreement benches compile their own, with the figures of their corner and sample.
+MODEL_BUILD := build/model
+MODEL_SOURCES := benches/nssar_model_tb.sv rtl/nssar_model.sv $(LOGIC_RTL) $(LOGIC_BUILD)/sg13g2_rtl_cells.v
+
+.PHONY: model
+
+model: $(MODEL_BUILD)/nssar_model_sine.vvp $(MODEL_BUILD)/nssar_model_levels.vvp
+
+$(MODEL_BUILD)/%.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -Wall -Wno-timescale -s $* -o $@ $(MODEL_SOURCES) $(STDCELL)/verilog/sg13g2_udp.v
