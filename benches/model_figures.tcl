@@ -64,8 +64,8 @@ proc run_deck {name deck settings extra {may_fail {^$}} {cells ""}} {
         set cells $netlist
     }
     set lines [split [read_file [file join $root benches $deck]] \n]
-    set title [lindex $lines 0]
-    if {![string match {\**} $title]} {
+    set title [string trim [lindex $lines 0]]
+    if {$title eq "" || [string match {.*} $title]} {
         fail "$deck has no title line"
     }
     set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]

@@ -2,36 +2,38 @@
 
 // Real-number model of the amidband_nssar macro for chip-level simulation. The SAR logic is the real nssar_sar with
 // the kit cells, so codes, timing and the overload rule come out of the logic itself, and nssar_model_analog stands in
-// for the arrays, the integrator network and the comparator. Every figure is a parameter. The defaults come from the
-// block benches at tt (the model bench at tt, nominal), and the model bench sets them per corner and mismatch sample.
+// for the arrays, the integrator network and the comparator. Every figure is a parameter. The defaults are those of
+// the model bench at tt without mismatch, and the model bench sets them per corner and mismatch sample.
 module nssar_model #(
   // DAC bit weights in units of 256 (bit 8 is the MSB, bit 0 the dummy) and attenuation C_DAC/(C_DAC + C_P)
-  parameter real WEIGHT_B8 = 128.0,
-  parameter real WEIGHT_B7 = 64.0,
-  parameter real WEIGHT_B6 = 32.0,
-  parameter real WEIGHT_B5 = 16.0,
-  parameter real WEIGHT_B4 = 8.0,
-  parameter real WEIGHT_B3 = 4.0,
-  parameter real WEIGHT_B2 = 2.0,
-  parameter real WEIGHT_B1 = 1.0,
-  parameter real WEIGHT_B0 = 1.0,
+  parameter real WEIGHT_B8 = 128.001,
+  parameter real WEIGHT_B7 = 63.9991,
+  parameter real WEIGHT_B6 = 32.0002,
+  parameter real WEIGHT_B5 = 16.0001,
+  parameter real WEIGHT_B4 = 8.0001,
+  parameter real WEIGHT_B3 = 3.9999,
+  parameter real WEIGHT_B2 = 1.9999,
+  parameter real WEIGHT_B1 = 0.9999,
+  parameter real WEIGHT_B0 = 1.0000,
   parameter real ALPHA = 0.9745,
 
-  // sharing and sampling
-  parameter real SHARE_RATIO = 0.2,
-  parameter real ARRAY_CAPACITANCE_F = 1.38e-12,
+  // sharing ratio (C_DAC + C_P)/(C_DAC + C_P + C_INT), and the capacitances and temperature of the kT/C noise
+  parameter real SHARE_RATIO = 0.2012,
+  parameter real ARRAY_CAPACITANCE_F = 1.352e-12,
   parameter real INTEGRATOR_CAPACITANCE_F = 5.37e-12,
   parameter real TEMPERATURE_C = 27.0,
 
-  // comparator
-  parameter real GAIN_5MV = 3.97,
-  parameter real GAIN_30MV = 3.99,
+  // Comparator: G at an integrator input of 5 and 30 mV, offset and rms noise at the DAC input, decision time from
+  // CLKC at 1 mV for a rising and a falling OUT, its slope per e-fold of input, and the CLK to CLKC path. The
+  // noise is an estimate from .noise, because ngspice has no periodic noise analysis.
+  parameter real GAIN_5MV = 3.969,
+  parameter real GAIN_30MV = 4.019,
   parameter real OFFSET_V = -0.28e-3,
-  parameter real NOISE_V = 1.0e-3,
-  parameter real DECISION_RISE_NS = 0.61,
-  parameter real DECISION_FALL_NS = 0.64,
-  parameter real DECISION_TAU_NS = 0.05,
-  parameter real CLOCK_PATH_NS = 0.6,
+  parameter real NOISE_V = 1.55e-3,
+  parameter real DECISION_RISE_NS = 0.643,
+  parameter real DECISION_FALL_NS = 0.605,
+  parameter real DECISION_TAU_NS = 0.034,
+  parameter real CLOCK_PATH_NS = 0.605,
 
   parameter int SEED = 1
 ) (
@@ -116,28 +118,28 @@ endmodule
 // are in volts and times in ns. The array and integrator states are differential (P minus N), because the common
 // mode sits at VREFP through every phase.
 module nssar_model_analog #(
-  parameter real WEIGHT_B8 = 128.0,
-  parameter real WEIGHT_B7 = 64.0,
-  parameter real WEIGHT_B6 = 32.0,
-  parameter real WEIGHT_B5 = 16.0,
-  parameter real WEIGHT_B4 = 8.0,
-  parameter real WEIGHT_B3 = 4.0,
-  parameter real WEIGHT_B2 = 2.0,
-  parameter real WEIGHT_B1 = 1.0,
-  parameter real WEIGHT_B0 = 1.0,
+  parameter real WEIGHT_B8 = 128.001,
+  parameter real WEIGHT_B7 = 63.9991,
+  parameter real WEIGHT_B6 = 32.0002,
+  parameter real WEIGHT_B5 = 16.0001,
+  parameter real WEIGHT_B4 = 8.0001,
+  parameter real WEIGHT_B3 = 3.9999,
+  parameter real WEIGHT_B2 = 1.9999,
+  parameter real WEIGHT_B1 = 0.9999,
+  parameter real WEIGHT_B0 = 1.0000,
   parameter real ALPHA = 0.9745,
-  parameter real SHARE_RATIO = 0.2,
-  parameter real ARRAY_CAPACITANCE_F = 1.38e-12,
+  parameter real SHARE_RATIO = 0.2012,
+  parameter real ARRAY_CAPACITANCE_F = 1.352e-12,
   parameter real INTEGRATOR_CAPACITANCE_F = 5.37e-12,
   parameter real TEMPERATURE_C = 27.0,
-  parameter real GAIN_5MV = 3.97,
-  parameter real GAIN_30MV = 3.99,
+  parameter real GAIN_5MV = 3.969,
+  parameter real GAIN_30MV = 4.019,
   parameter real OFFSET_V = -0.28e-3,
-  parameter real NOISE_V = 1.0e-3,
-  parameter real DECISION_RISE_NS = 0.61,
-  parameter real DECISION_FALL_NS = 0.64,
-  parameter real DECISION_TAU_NS = 0.05,
-  parameter real CLOCK_PATH_NS = 0.6,
+  parameter real NOISE_V = 1.55e-3,
+  parameter real DECISION_RISE_NS = 0.643,
+  parameter real DECISION_FALL_NS = 0.605,
+  parameter real DECISION_TAU_NS = 0.034,
+  parameter real CLOCK_PATH_NS = 0.605,
   parameter int SEED = 1
 ) (
   input  real        vinp,
