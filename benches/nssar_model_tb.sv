@@ -1,9 +1,9 @@
 `timescale 1ns / 1fs
 
-// The CLK half period of 1.5625 ns needs a precision finer than 1 ps, or the record stops being coherent.
-
-// Model runs of the model and agreement benches. Each bench writes nssar_model_figures.svh (defparam lines for the
-// figures of its corner and sample) into its run folder and compiles with +define+NSSAR_MODEL_FIGURES.
+// Icarus runs of the real-number model for the model and agreement benches
+// Each bench writes nssar_model_figures.svh (defparam lines for the figures of its corner and sample) into its run
+// folder and compiles with NSSAR_MODEL_FIGURES defined. The CLK half period of 1.5625 ns needs a precision finer
+// than 1 ps, or the sine record stops being coherent.
 
 // Coherent sine: one code a line into +codes=FILE, after +settle=N conversions
 module nssar_model_sine;
