@@ -62,8 +62,23 @@ build/layout/nssar_core.gds: layout/nssar_core.tcl
 doc/nssar_core.png: build/layout/nssar_core.gds layout/plot_core.py
 	klayout -zz -r layout/plot_core.py -rd gds=$< -rd png=$@
 
+# model spectrum and NTF, and the typical +-0.7 full-scale codes of the last signoff run beside the model's
+# These need matplotlib, which make test does not.
+PLOT_BUILD := build/plot
+CONVERSION_LOG ?= build/signoff/amidband_nssar/spec/conversion/tt/run.log
+
+doc/model_spectrum.png: build/model/nssar_model_sine.vvp model/plots.py model/spectrum.py
+	@mkdir -p $(PLOT_BUILD)
+	cd $(PLOT_BUILD) && vvp -n ../model/nssar_model_sine.vvp +codes=sine_codes.txt > sine.log
+	python3 model/plots.py spectrum $(PLOT_BUILD)/sine_codes.txt rtl/nssar_model.sv $@
+
+doc/conversion_codes.png: build/model/nssar_model_levels.vvp model/plots.py $(CONVERSION_LOG)
+	@mkdir -p $(PLOT_BUILD)
+	vvp -n build/model/nssar_model_levels.vvp > $(PLOT_BUILD)/levels.log
+	python3 model/plots.py codes $(CONVERSION_LOG) $(PLOT_BUILD)/levels.log $@
+
 .PHONY: plot
-plot: doc/nssar_core.png
+plot: doc/nssar_core.png doc/model_spectrum.png doc/conversion_codes.png
 
 # crossed corners, once, outside CI
 CROSSED := signoff/crossed/amidband_nssar_crossed.toml

@@ -332,3 +332,52 @@ Three attempts were recorded:
 
 Reaching 15 minutes needs fewer devices or fewer timepoints a period than the 32 conversions of
 the locked rows allow, so the decks keep their 60-minute time-out and the item stays open.
+
+Model record not coherent
+-------------------------
+
+The first model runs read 29.0 dB for both an ideal loop (G = 4) and no shaping at all (G = 0).
+At a 1 ps time precision Icarus rounds the 1.5625 ns half period of CLK to 1.563 ns, so the
+4096-point record drifted off its bin. The model's testbenches now run at 1 fs, and the same
+two cases read 69.3 and 58.4 dB, as the loop's equations predict.
+
+Logic unknown after a reset held from time zero
+-----------------------------------------------
+
+A testbench that starts RST_N at 0 gives the kit's reset flops no falling edge, so every
+register of nssar_sar stayed unknown and the model produced no codes. The model's and the logic
+bench's testbenches start RST_N unknown and take it low at 1 ns, as tests/logic already did.
+The model's supply check then turned DVALID from unknown to 0, which the level run read as a
+DVALID fall and counted as one more conversion. Only a fall from 1 to 0 is read now.
+
+Glitch watch of the logic testbench counted nothing
+---------------------------------------------------
+
+Icarus 13 gives wrong answers for ``$isunknown`` of a concatenation (``{b, b}`` with b = 0 reads
+as unknown), so the glitch watch in ``tests/logic/nssar_sar_tb.sv`` skipped every move. It now
+asks each bit on its own. The RTL run then showed four double moves of the bit-6 plate drives
+at the instant reset is asserted in mid-conversion: reset clears the Johnson counter, whose new
+decode clocks bit register 6 once before that register's own reset lands. The conversion is
+being abandoned at that point and the next one starts from the preset, so we accept it, and the
+watch leaves out double moves at the instant reset is asserted. The mapped netlist showed none.
+The logic bench avoids concatenations in ``$isunknown`` too.
+
+Model sample over 30 s of CPU
+-----------------------------
+
+The plan allows 30 s of CPU for each model sample, block runs, model and spectrum together. A
+sample takes 26 to 37 s on a quiet machine and 41 to 51 s with eight runs beside it (``signoff
+sim`` of the model bench at tt, 40 samples). The Icarus run and the spectrum take about 2 s, and
+the comparator_gain searches take 9 to 17 s, with about a quarter of their Newton iterations in
+the operating point of each comparison. Three attempts were recorded:
+
+- The 1 mV decision runs stop at 2.8 ns and the 10 mV run at 2.3 ns, and G at 30 mV comes from
+  one search against the 5 mV pair's offset instead of a second pair. This took the worst
+  sample from 21 to 18 comparisons.
+- A 40 ps step in the gain deck moved G by 0.9 %, more than the search resolution, so the deck
+  keeps 20 ps.
+- Without ``noopiter`` the operating points start with plain Newton. The gain deck at tt then
+  took 16.5 s, against 11.7 and 14.5 s in two runs with it, so the option stays.
+
+A shorter settling margin and a larger first jump of the search gave more comparisons, not
+fewer. The item stays open (model_cpu).
