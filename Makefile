@@ -23,7 +23,7 @@ conversion: netlist logic layout
 	@grep '^code ' build/signoff/amidband_nssar.sim.conversion/spec/conversion/tt/run.log
 
 # what CI runs: the project's own tests, then signoff on every configuration
-test: netlist logic logic-test layout
+test: netlist logic logic-test layout logic-flow
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \

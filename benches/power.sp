@@ -1,7 +1,7 @@
-power: converter with its logic as mapped kit cells, three conversions after reset at 16 MS/s
+power: converter with its logic as routed kit cells with extracted wiring, three conversions after reset at 16 MS/s
 
 .include $ROOT/spice/nssar.spice
-.include $ROOT/build/logic/nssar_logic_mapped.spice
+.include $ROOT/build/logic/nssar_logic_routed.spice
 
 .param tramp = 5n
 .param trel = 20n

@@ -50,3 +50,29 @@ logic-test: $(LOGIC_BUILD)/nssar_sar_tb.vvp $(LOGIC_BUILD)/nssar_sar_mapped_tb.v
 	tclsh tests/logic/test_verilog_to_spice.tcl
 	vvp -n $(LOGIC_BUILD)/nssar_sar_mapped_tb.vvp
 	vvp -n $(LOGIC_BUILD)/nssar_sar_tb.vvp
+
+# Placed and routed logic
+# The stock flow runs on the mapped netlist above. The power bench reads the routed cells, clock tree included,
+# with each net's extracted wire capacitance.
+LOGIC_FLOW := $(LOGIC_BUILD)/flow
+LOGIC_ROUTED_ODB := $(LOGIC_FLOW)/results/ihp-sg13g2/nssar_sar/base/5_route.odb
+LOGIC_FLOW_FILES := logic/flow.tcl logic/config.mk logic/nssar_sar.sdc logic/keep_cells.tcl logic/pre_cts.tcl \
+	logic/post_cts.tcl logic/make_tracks.tcl logic/fastroute.tcl
+
+.PHONY: logic-flow
+
+logic-flow: $(LOGIC_BUILD)/nssar_logic_routed.spice
+
+$(LOGIC_ROUTED_ODB): $(LOGIC_BUILD)/nssar_sar_mapped.v $(LOGIC_FLOW_FILES)
+	tclsh logic/flow.tcl $< $(LOGIC_FLOW)
+
+$(LOGIC_BUILD)/nssar_sar_routed.v $(LOGIC_BUILD)/nssar_sar_routed.spef &: $(LOGIC_ROUTED_ODB) logic/routed_netlist.tcl
+	NSSAR_ODB=$< NSSAR_RCX_RULES=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules \
+	  NSSAR_OUT=$(LOGIC_BUILD)/nssar_sar_routed openroad -no_init -exit logic/routed_netlist.tcl \
+	  > $(LOGIC_BUILD)/routed_netlist.log 2>&1 || (tail $(LOGIC_BUILD)/routed_netlist.log; exit 1)
+	@test -s $(LOGIC_BUILD)/nssar_sar_routed.v && test -s $(LOGIC_BUILD)/nssar_sar_routed.spef
+
+$(LOGIC_BUILD)/nssar_logic_routed.spice: $(LOGIC_BUILD)/nssar_sar_routed.v $(LOGIC_BUILD)/nssar_sar_routed.spef \
+		logic/verilog_to_spice.tcl spice/nssar_logic_cosim.spice
+	tclsh logic/verilog_to_spice.tcl -spef $(LOGIC_BUILD)/nssar_sar_routed.spef $< \
+	  $(STDCELL)/spice/sg13g2_stdcell.spice $@ spice/nssar_logic_cosim.spice

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Yosys-mapped Verilog to a SPICE subcircuit, with cell pins ordered by the kit's .subckt lines
 #
-# usage: verilog_to_spice.tcl MAPPED.v KIT.spice OUT.spice ?WRAPPER.spice?
+# usage: verilog_to_spice.tcl ?-spef ROUTED.spef? MAPPED.v KIT.spice OUT.spice ?WRAPPER.spice?
 #
-# With WRAPPER, the module is also written under the name of the wrapper's first subcircuit, whose ports must be the
+# With -spef, every net gets its extracted wire capacitance, lumped to VSS. With WRAPPER, the module is also written under the name of the wrapper's first subcircuit, whose ports must be the
 # module's port bits in capitals (upp[8] as UPP[8]), so that either view can be included.
 
 proc fail {message} {
@@ -159,7 +159,8 @@ proc wrap {prefix items} {
 }
 
 # Same-port view under the wrapper's name
-# The wrapper's ports must be the module's port bits in capitals, in the same order, then VDD and VSS.
+# The wrapper's ports must be the module's port bits in capitals, then VDD and VSS. They keep the wrapper's order
+# and connect to the module by name, because the router writes its ports in an order of its own.
 proc alias_lines {path module port_bits} {
     set header ""
     foreach line [spice_lines [slurp $path]] {
@@ -169,18 +170,86 @@ proc alias_lines {path module port_bits} {
         }
     }
     if {$header eq ""} {fail "no .subckt line in $path"}
+    set ports [lrange $header 1 end]
     set expected [concat [string toupper $port_bits] VDD VSS]
-    if {[lrange $header 1 end] ne $expected} {
-        fail "ports of [lindex $header 0] in $path differ from $module: [lrange $header 1 end]"
+    if {[lsort $ports] ne [lsort $expected] || [lrange $ports end-1 end] ne {VDD VSS}} {
+        fail "ports of [lindex $header 0] in $path differ from $module: $ports"
     }
-    set lines [wrap ".subckt [lindex $header 0]" $expected]
+    set lines [wrap ".subckt [lindex $header 0]" $ports]
     lappend lines {*}[wrap "Xsar" [concat $expected $module]]
     lappend lines ".ends [lindex $header 0]"
     return $lines
 }
 
+# Wire capacitance of each net from a SPEF, in farads, under the SPICE net name
+proc spef_caps {path} {
+    set scale [dict create FF 1e-15 PF 1e-12 NF 1e-9]
+    set unit ""
+    set names [dict create]
+    set caps [dict create]
+    set section ""
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^\*C_UNIT\s+(\S+)\s+(\S+)$} $line -> number prefix]} {
+            set prefix [string toupper $prefix]
+            if {![dict exists $scale $prefix] || ![string is double -strict $number]} {
+                fail "unknown capacitance unit in $path: $line"
+            }
+            set unit [expr {$number * [dict get $scale $prefix]}]
+        } elseif {$line eq "*NAME_MAP"} {
+            set section map
+        } elseif {$section eq "map" && [regexp {^(\*[0-9]+)\s+(\S+)$} $line -> key name]} {
+            dict set names $key $name
+        } elseif {[string match {\*D_NET *} $line]} {
+            set section nets
+            if {![regexp {^\*D_NET\s+(\S+)\s+(\S+)$} $line -> key total] || ![string is double -strict $total]} {
+                fail "cannot read in $path: $line"
+            }
+            if {$unit eq ""} {fail "no *C_UNIT ahead of the nets in $path"}
+            set name [expr {[dict exists $names $key] ? [dict get $names $key] : $key}]
+            if {[string index $name 0] eq "*"} {fail "name $name is not in the name map of $path"}
+            # SPEF escapes what Verilog would write as an escaped identifier (bits\[1\].gate for \bits[1].gate).
+            set name [string map {\\ {}} $name]
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*(\[[0-9]+\])?$} $name]} {
+                set name "\\$name"
+            }
+            set name [spice_name $name]
+            dict set caps $name [expr {$total * $unit}]
+        }
+    }
+    if {[dict size $caps] == 0} {fail "no *D_NET in $path"}
+    return $caps
+}
+
+# Capacitor lines for the nets of the cells and ports
+# Every SPEF net must be in the netlist, and every net that joins two or more pins must be in the SPEF.
+proc wire_lines {caps cells port_bits} {
+    set pins [dict create]
+    foreach bit $port_bits {dict incr pins [spice_name $bit]}
+    foreach entry $cells {
+        dict for {pin net} [lindex $entry 2] {
+            if {$net ne ""} {dict incr pins $net}
+        }
+    }
+    set lines {}
+    set index 0
+    dict for {net value} $caps {
+        if {![dict exists $pins $net]} {fail "SPEF net $net is not in the netlist"}
+        lappend lines [format "Cwire%d %s VSS %.4gf" [incr index] $net [expr {$value * 1e15}]]
+    }
+    dict for {net count} $pins {
+        if {$count >= 2 && ![dict exists $caps $net]} {fail "net $net has no SPEF capacitance"}
+    }
+    return $lines
+}
+
+set spef ""
+if {[lindex $argv 0] eq "-spef"} {
+    set spef [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 3 || [llength $argv] > 4} {
-    puts stderr "usage: verilog_to_spice.tcl MAPPED.v KIT.spice OUT.spice ?WRAPPER.spice?"
+    puts stderr "usage: verilog_to_spice.tcl ?-spef ROUTED.spef? MAPPED.v KIT.spice OUT.spice ?WRAPPER.spice?"
     exit 2
 }
 lassign $argv netlist kit output wrapper
@@ -191,6 +260,10 @@ set pins [kit_pins $kit]
 set lines [list "* $module mapped to kit cells, written by verilog_to_spice.tcl from [file tail $netlist]"]
 lappend lines {*}[wrap ".subckt $module" [concat $port_bits VDD VSS]]
 lappend lines {*}[cell_lines $cells $pins]
+if {$spef ne ""} {
+    lappend lines "* wire capacitance from [file tail $spef]"
+    lappend lines {*}[wire_lines [spef_caps $spef] $cells $port_bits]
+}
 lappend lines ".ends $module"
 if {$wrapper ne ""} {
     lappend lines ""

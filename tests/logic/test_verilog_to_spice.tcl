@@ -36,11 +36,13 @@ proc read_file {path} {
 }
 
 # Run the converter; returns {exit_code output_text}
-proc convert {netlist kit {wrapper ""}} {
+proc convert {netlist kit {wrapper ""} {spef ""}} {
     global converter work
     set output [file join $work out.spice]
     file delete $output
-    set command [list tclsh $converter $netlist $kit $output]
+    set command [list tclsh $converter]
+    if {$spef ne ""} {lappend command -spef $spef}
+    lappend command $netlist $kit $output
     if {$wrapper ne ""} {lappend command $wrapper}
     set code [catch {exec {*}$command 2>@1} message]
     set text [expr {[file exists $output] ? [read_file $output] : ""}]
@@ -140,11 +142,107 @@ check [has_line $text "Xsar CLK D\[1\] D\[0\] RB Y Q\[0\] Q\[1\] Q\[2\] VDD VSS 
     "module placed on the wrapper's ports in order"
 check [expr {[string first "Xin_clk" $text] < 0}] "wrapper cells left out"
 
-# Inputs that must fail
+# A wrapper in another order connects by name
 set swapped_ports [write_file swapped_ports.spice [string map {"D\[1\] D\[0\]" "D\[0\] D\[1\]"} \
     [read_file $wrapper]]]
-lassign [convert $netlist $kit $swapped_ports] code
-check [expr {$code != 0}] "a wrapper with two ports swapped fails"
+lassign [convert $netlist $kit $swapped_ports] code text message
+check [expr {$code == 0}] "a wrapper with two ports swapped converts ($message)"
+check [has_line $text ".subckt logic_view CLK D\[0\] D\[1\] RB Y Q\[0\] Q\[1\] Q\[2\] VDD VSS"] \
+    "the wrapper keeps its own order"
+check [has_line $text "Xsar CLK D\[1\] D\[0\] RB Y Q\[0\] Q\[1\] Q\[2\] VDD VSS small"] \
+    "the module's ports still meet the wrapper's nets of the same name"
+
+# Wire capacitance from a SPEF
+# Names come through the name map, with SPEF's escaped brackets, or directly on the *D_NET line.
+set spef_text {*SPEF "ieee 1481-1999"
+*DESIGN "small"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 clk
+*2 d\[1\]
+*3 d\[0\]
+*4 bits\[1\].gate_clock
+*5 q\[0\]
+
+*D_NET *1 0.0012
+*CONN
+*P clk I
+*END
+
+*D_NET *2 0.0031
+*END
+
+*D_NET *3 0.0007
+*END
+
+*D_NET *4 0.0045
+*END
+
+*D_NET *5 0.0025
+*END
+
+*D_NET rb 0.0011
+*END
+
+*D_NET y 0.0013
+*END
+
+*D_NET q\[1\] 0.0009
+*END
+
+*D_NET q\[2\] 0.0010
+*END
+
+*D_NET low 0.0004
+*END
+}
+set spef [write_file small.spef $spef_text]
+lassign [convert $netlist $kit "" $spef] code text message
+check [expr {$code == 0}] "small netlist with its SPEF converts ($message)"
+check [has_line $text "Cwire5 q\[0\] VSS 2.5f"] "a mapped bus bit gets its capacitance in femtofarads"
+check [has_line $text "Cwire4 bits_1__gate_clock VSS 4.5f"] "an escaped name meets its SPICE name"
+check [has_line $text "Cwire6 rb VSS 1.1f"] "a name on the *D_NET line itself"
+check [expr {[regexp -all -line {^Cwire} $text] == 10}] "one capacitor a net"
+check [expr {[string first "Cwire" $text] < [string first ".ends small" $text]}] "capacitors inside the module"
+
+set femto [write_file femto.spef [string map {"*C_UNIT 1 PF" "*C_UNIT 1 FF"} $spef_text]]
+lassign [convert $netlist $kit "" $femto] code text
+check [has_line $text "Cwire5 q\[0\] VSS 0.0025f"] "a SPEF in femtofarads is scaled as such"
+
+# Inputs that must fail
+set other_port [write_file other_port.spice [string map {"RB" "RN"} [read_file $wrapper]]]
+lassign [convert $netlist $kit $other_port] code
+check [expr {$code != 0}] "a wrapper port that the module lacks fails"
+
+set extra_net [write_file extra_net.spef [string map {"*D_NET low" "*D_NET lost 0.001\n*END\n\n*D_NET low"} \
+    $spef_text]]
+lassign [convert $netlist $kit "" $extra_net] code
+check [expr {$code != 0}] "a SPEF net that the netlist lacks fails"
+
+set short_spef [write_file short.spef [string map {"*D_NET y 0.0013" "*D_NET y_other 0.0013"} $spef_text]]
+lassign [convert $netlist $kit "" $short_spef] code
+check [expr {$code != 0}] "a netlist net without a SPEF capacitance fails"
+
+set no_unit [write_file no_unit.spef [string map {"*C_UNIT 1 PF" ""} $spef_text]]
+lassign [convert $netlist $kit "" $no_unit] code
+check [expr {$code != 0}] "a SPEF without its capacitance unit fails"
+
+set cut_spef [write_file cut.spef [string range $spef_text 0 [expr {[string first "*D_NET" $spef_text] - 1}]]]
+lassign [convert $netlist $kit "" $cut_spef] code
+check [expr {$code != 0}] "a SPEF cut before its nets fails"
+
+set bad_total [write_file bad_total.spef [string map {"*D_NET *3 0.0007" "*D_NET *3 0.0007x"} $spef_text]]
+lassign [convert $netlist $kit "" $bad_total] code
+check [expr {$code != 0}] "an unreadable total fails"
+
+lassign [convert $netlist $kit "" [file join $work absent.spef]] code
+check [expr {$code != 0}] "a missing SPEF fails"
 
 set no_cell [write_file no_cell.spice [string map {".subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS" ""} \
     [read_file $kit]]]

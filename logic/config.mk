@@ -1,0 +1,40 @@
+# ORFS design configuration of nssar_sar on ihp-sg13g2
+# flow.tcl sets NSSAR_LOGIC (this folder) and NSSAR_NETLIST (the mapped netlist from synth.tcl).
+
+export DESIGN_NAME = nssar_sar
+export PLATFORM = ihp-sg13g2
+
+# The flow places the netlist that the logic tests ran on, so ORFS does not synthesize again.
+export SYNTH_NETLIST_FILES = $(NSSAR_NETLIST)
+export SDC_FILE = $(NSSAR_LOGIC)/nssar_sar.sdc
+export NSSAR_SDC = $(SDC_FILE)
+
+# Slow and fast corners of the kit's standard cells
+STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# Floorplan
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.60
+export MAKE_TRACKS = $(NSSAR_LOGIC)/make_tracks.tcl
+export FASTROUTE_TCL = $(NSSAR_LOGIC)/fastroute.tcl
+export PRE_FLOORPLAN_TCL = $(NSSAR_LOGIC)/keep_cells.tcl
+
+# Clock tree
+# The Liberty fanout limit of 8 binds the tree too. Timing is repaired after the tree in POST_CTS_TCL, once the
+# constraints are read again with the tree built.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export PRE_CTS_TCL = $(NSSAR_LOGIC)/pre_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(NSSAR_LOGIC)/post_cts.tcl
+
+# Timing repair
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# No decap cells in the fill
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,7 @@
+# Timing repair with the clock tree built
+# ORFS unsets SDC_FILE by this step, so the constraints come in under NSSAR_SDC.
+read_sdc $::env(NSSAR_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
