@@ -22,6 +22,11 @@ export MAKE_TRACKS = $(NSSAR_LOGIC)/make_tracks.tcl
 export FASTROUTE_TCL = $(NSSAR_LOGIC)/fastroute.tcl
 export PRE_FLOORPLAN_TCL = $(NSSAR_LOGIC)/keep_cells.tcl
 
+# Ports
+# The ports face the analog half a few tens of microns away, and the gate behind each port drives its load within
+# the Liberty limits, so the flow adds no port buffers.
+export DONT_BUFFER_PORTS = 1
+
 # Clock tree
 # The Liberty fanout limit of 8 binds the tree too. Timing is repaired after the tree in POST_CTS_TCL, once the
 # constraints are read again with the tree built.

@@ -1,6 +1,6 @@
 # Output drivers that the analog benches carry
 # comparator_speed drives CLKC with buf_4, and the converter decks drive SHARE and PRESET with buf_2. The flow
-# would otherwise remove them as synthesis buffers and put its own port buffers in their place.
+# would otherwise remove them as synthesis buffers.
 set block [ord::get_db_block]
 foreach {instance port} {compare_driver clkc share_driver share preset_driver preset} {
     set cell [$block findInst $instance]
@@ -10,4 +10,23 @@ foreach {instance port} {compare_driver clkc share_driver share preset_driver pr
     }
     $cell setDoNotTouch 1
     $net setDoNotTouch 1
+}
+
+# Buffers between two ports
+# Outputs of equal value (upp[0] and upn[0]) leave through a buffer each. Without it the routed netlist joins the
+# two ports with an assign, which has no SPICE form.
+foreach port [$block getBTerms] {
+    if {[$port getIoType] ne "OUTPUT"} continue
+    set net [$port getNet]
+    foreach term [$net getITerms] {
+        if {![$term isOutputSignal]} continue
+        set cell [$term getInst]
+        if {![string match sg13g2_buf_* [[$cell getMaster] getName]]} continue
+        foreach input [$cell getITerms] {
+            if {[$input isInputSignal] && [$input getNet] ne "NULL" && [llength [[$input getNet] getBTerms]] > 0} {
+                $cell setDoNotTouch 1
+                $net setDoNotTouch 1
+            }
+        }
+    }
 }

@@ -56,15 +56,14 @@ set_false_path -hold -from [get_ports rst_n]
 
 # Release of the falling-edge registers
 # run_n rises at a rising edge of phase while the sequencer holds slot 9, and fall_gate passes no edge until P1
-# falls, two clk periods after the edge that the timer picks.
 # falls, two clk periods after the edge that the timer picks. The only paths between the two clocks are that release.
 set_multicycle_path -setup 3 -from [get_clocks output_gate] -to [get_clocks fall_clock]
 set_multicycle_path -hold 2 -from [get_clocks output_gate] -to [get_clocks fall_clock]
 
 # Outputs
 # Every output settles within the CLK period that moves it. The controls that move on a falling edge of clk get
-# the half period up to the next rising edge. The comparator clock is held to its period too; its path to OUT is
-# in the input delay of cmp.
+# the half period up to the next rising edge. The comparator clock is held to its period as well, and its path on
+# to OUT is part of the input delay of cmp.
 set control_outputs [get_ports {clkc track preset share intrst upp[*] dnp[*] upn[*] dnn[*] dout[*] dvalid}]
 set_output_delay -clock clk -max 0 $control_outputs
 set_output_delay -clock clk -min 0 $control_outputs
