@@ -2,6 +2,6 @@
 # ORFS unsets SDC_FILE by this step, so the constraints come in under NSSAR_SDC.
 read_sdc $::env(NSSAR_SDC)
 estimate_parasitics -placement
-repair_timing_helper
+repair_timing_helper -setup
 detailed_placement
 check_placement -verbose
