@@ -21,6 +21,7 @@ export PLACE_DENSITY = 0.75
 export MAKE_TRACKS = $(NSSAR_LOGIC)/make_tracks.tcl
 export FASTROUTE_TCL = $(NSSAR_LOGIC)/fastroute.tcl
 export PRE_FLOORPLAN_TCL = $(NSSAR_LOGIC)/keep_cells.tcl
+export POST_FLOORPLAN_TCL = $(NSSAR_LOGIC)/post_floorplan.tcl
 
 # Ports
 # The ports face the analog half a few tens of microns away, and the gate behind each port drives its load within

@@ -30,3 +30,7 @@ foreach port [$block getBTerms] {
         }
     }
 }
+
+# Readers of CMP, for the floorplan's timing repair
+source $::env(NSSAR_LOGIC)/cmp_readers.tcl
+mark_cmp_readers 1

@@ -57,7 +57,8 @@ logic-test: $(LOGIC_BUILD)/nssar_sar_tb.vvp $(LOGIC_BUILD)/nssar_sar_mapped_tb.v
 LOGIC_FLOW := $(LOGIC_BUILD)/flow
 LOGIC_ROUTED_ODB := $(LOGIC_FLOW)/results/ihp-sg13g2/nssar_sar/base/5_route.odb
 LOGIC_FLOW_FILES := logic/flow.tcl logic/config.mk logic/nssar_sar.sdc logic/keep_cells.tcl logic/pre_cts.tcl \
-	logic/post_cts.tcl logic/make_tracks.tcl logic/fastroute.tcl
+	logic/post_cts.tcl logic/make_tracks.tcl logic/fastroute.tcl \
+	logic/cmp_readers.tcl logic/post_floorplan.tcl
 
 .PHONY: logic-flow
 

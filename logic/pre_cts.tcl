@@ -1,3 +1,7 @@
+# Readers of CMP, for the timing repair after the tree
+source $::env(NSSAR_LOGIC)/cmp_readers.tcl
+mark_cmp_readers 1
+
 # Clock nets left without a tree
 # A clock net of eight sinks or fewer stays driven straight from its flop or gate, which is the path that the
 # comparator bench models, and the Liberty's fanout limit of 8 holds without buffers. On such nets the tree builder
