@@ -16,8 +16,8 @@ export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.75
+export CORE_UTILIZATION = 65
+export PLACE_DENSITY = 0.85
 export MAKE_TRACKS = $(NSSAR_LOGIC)/make_tracks.tcl
 export FASTROUTE_TCL = $(NSSAR_LOGIC)/fastroute.tcl
 export PRE_FLOORPLAN_TCL = $(NSSAR_LOGIC)/keep_cells.tcl
@@ -34,14 +34,14 @@ export DONT_BUFFER_PORTS = 1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-	-sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load
+	-sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2
 export PRE_CTS_TCL = $(NSSAR_LOGIC)/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(NSSAR_LOGIC)/post_cts.tcl
 
 # Timing repair
 export HOLD_SLACK_MARGIN = 0.05
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 export SKIP_INCREMENTAL_REPAIR = 1
 
