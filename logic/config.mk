@@ -16,6 +16,7 @@ export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan
+# Dense, because every clock net's wire is charged at 160 or 320 MHz
 export CORE_UTILIZATION = 65
 export PLACE_DENSITY = 0.85
 export MAKE_TRACKS = $(NSSAR_LOGIC)/make_tracks.tcl
@@ -29,8 +30,9 @@ export POST_FLOORPLAN_TCL = $(NSSAR_LOGIC)/post_floorplan.tcl
 export DONT_BUFFER_PORTS = 1
 
 # Clock tree
-# The Liberty fanout limit of 8 binds the tree too. Timing is repaired after the tree in POST_CTS_TCL, once the
-# constraints are read again with the tree built.
+# The Liberty fanout limit of 8 binds the tree too. PRE_CTS_TCL leaves every clock net of this design without a
+# tree, and a net that still gets one is built of buf_2 without dummy loads. Timing is repaired after the tree in
+# POST_CTS_TCL, once the constraints are read again with the tree built.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
@@ -40,7 +42,11 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(NSSAR_LOGIC)/post_cts.tcl
 
 # Timing repair
-export HOLD_SLACK_MARGIN = 0.05
+# The flow times both corners in one session, where a divided clock takes the slow corner's latency at the fast
+# corner too. Its hold repair there put 14 delay cells before a register for a miss that the one-corner timing of
+# the logic_flow bench does not see (its worst hold slack is 0.12 ns without them), and its repair after global
+# routing upsized 26 gates for a setup miss that the slow corner alone does not have. So only setup is repaired,
+# before global routing.
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 export SKIP_INCREMENTAL_REPAIR = 1
