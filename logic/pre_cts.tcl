@@ -3,9 +3,8 @@ source $::env(NSSAR_LOGIC)/cmp_readers.tcl
 mark_cmp_readers 1
 
 # Clock nets of nine to sixteen sinks
-# One buf_2 takes the sinks in the half of the die away from the driver, so the driver keeps eight loads or fewer.
-# The tree builder would put three buffers on such a net, and at 160 MHz each of them costs more than the skew
-# of one buffer is worth.
+# One buf_2 takes the half of the sinks farthest from the driver, so the driver keeps eight loads or fewer. The
+# tree builder put three buffers and a dummy load on each such net, and phase_n switches at 160 MHz.
 proc split_clock_net {name} {
     set block [ord::get_db_block]
     set net [$block findNet $name]
