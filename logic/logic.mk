@@ -70,7 +70,8 @@ $(MODEL_BUILD)/%.vvp: $(MODEL_SOURCES)
 LOGIC_FLOW := $(LOGIC_BUILD)/flow
 LOGIC_ROUTED_ODB := $(LOGIC_FLOW)/results/ihp-sg13g2/nssar_sar/base/5_route.odb
 LOGIC_FLOW_FILES := logic/flow.tcl logic/config.mk logic/nssar_sar.sdc logic/keep_cells.tcl logic/pre_cts.tcl \
-	logic/post_cts.tcl logic/make_tracks.tcl logic/fastroute.tcl
+	logic/post_cts.tcl logic/make_tracks.tcl logic/fastroute.tcl \
+	logic/cmp_readers.tcl logic/post_floorplan.tcl
 
 .PHONY: logic-flow
 
