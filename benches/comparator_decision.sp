@@ -37,20 +37,8 @@ Vintn intn_src 0 {vref}
 Rintp intp_src intp 2k
 Rintn intn_src intn 2k
 
-* CMP load: the twelve logic inputs that read it and the wire from the comparator
-Cwcmp out 0 12f
-Xl1 l1 out vdl 0 sg13g2_inv_1
-Xl2 l2 out vdl vdl vdl 0 sg13g2_o21ai_1
-Xl3 l3 out vdl vdl vdl 0 sg13g2_o21ai_1
-Xl4 l4 out vdl vdl vdl 0 sg13g2_o21ai_1
-Xl5 l5 out vdl vdl vdl 0 sg13g2_o21ai_1
-Xl6 l6 out vdl vdl vdl 0 sg13g2_o21ai_1
-Xl7 l7 out vdl vdl vdl 0 sg13g2_o21ai_1
-Xl8 l8 out vdl vdl 0 sg13g2_nand2_1
-Xl9 l9 out 0 0 0 vdl 0 sg13g2_nor4_1
-Xl10 l10 out vdl vdl vdl vdl 0 sg13g2_and4_1
-Xl11 l11 vdl vdl vdl out vdl 0 sg13g2_a22oi_1
-Xl12 l12 out vdl 0 vdl 0 sg13g2_a21o_1
+* CMP load of the converter
+.include $ROOT/benches/cmp_load.inc
 
 * OUT starts at the level that the decision leaves
 .ic v(out)={out_start}

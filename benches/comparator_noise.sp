@@ -28,8 +28,8 @@ Vhold hold 0 {vdd - hold_drop}
 Lp p hold 1
 Lq q hold 1
 
-* CMP load
-Cwcmp out 0 12f
+* CMP wire, to the logic and inside it
+Cwcmp out 0 30f
 
 .control
 noise v(p, q) vdacp dec 10 100Meg 2G

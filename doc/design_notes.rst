@@ -381,3 +381,41 @@ the operating point of each comparison. Three attempts were recorded:
 
 A shorter settling margin and a larger first jump of the search gave more comparisons, not
 fewer. The item stays open (model_cpu).
+
+Power over the limit with the routed logic
+------------------------------------------
+
+With the logic as the unplaced mapped netlist the power bench read 371 uW at tt. Routed by the
+stock flow, with its clock tree and the extracted wire capacitance of every net, the logic rose
+from 210 to 330 uW and the total to 498 uW (power run of 66bdf06). The flow had buffered every
+port and turned the inv_1 that reads CMP into an inv_16, because the port has no driver in the
+timer. Timing both corners in one session, where a divided clock takes the slow corner's latency
+at the fast corner too, it also added 14 delay cells for a -0.24 ns hold miss and upsized 26
+gates after global routing for a -0.41 ns setup miss, neither of which one-corner timing shows,
+and it built three-buffer trees with dummy loads on ``phase_n`` and ``output_clock``. Three
+attempts were recorded (power bench at tt, routed logic, extracted core):
+
+- No port buffers, and the CLKC, SHARE and PRESET drivers marked do-not-touch: 458.3 uW (logic
+  286 uW), 0.086 ns setup slack at slow, 0.124 ns hold slack at fast (456c1d2).
+- No hold repair and no repair after global routing, with hold judged by the ``logic_flow``
+  bench one corner at a time, utilization 50 % and no dummy clock loads: 439.5 uW (8b4714a).
+- The CMP readers kept at their mapped sizes, utilization 65 % and density 0.85, setup repair
+  margin 0.05 ns, and ``phase_n`` and ``output_clock`` each split by one buf_2 in place of a
+  clock tree: 410.8 uW (logic 244.8, analog 114.9, VREFP 51.1 uW), slack 0.065 ns at slow and
+  0.137 ns at fast (24e0d09).
+
+A denser floorplan (80 %) gave more wire, not less, and a setup margin of zero left -0.058 ns at
+slow. What remains above the mapped logic is about 700 fF of wire and the fanout buffers that the
+Liberty limit of 8 asks for, and the registers on the 160 and 320 MHz clocks carry most of the
+logic's power. Closing the last 11 uW needs fewer registers switching on every phase, which is
+a change to ``nssar_sar``, so the power row stays open with 410.8 uW.
+
+CMP load lighter in the comparator benches than in the routed logic
+-------------------------------------------------------------------
+
+The comparator benches loaded OUT with the twelve logic inputs and 12 fF of wire between the
+blocks. The routed logic puts another 17.9 fF of wire on CMP inside its own block. The benches
+now carry 30 fF (``benches/cmp_load.inc``, shared by comparator_speed and comparator_decision),
+and at ss_cold the decision time went from 1.31 to 1.43 ns to 1.33 to 1.44 ns and CLK-to-OUT
+from 2.27 to 2.39 ns to 2.30 to 2.40 ns (``signoff sim`` of comparator_speed, extracted). The
+logic's constraints take 2.41 ns as the input delay of CMP.

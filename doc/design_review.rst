@@ -29,15 +29,16 @@ specification.
        has a sigma of 0.5 LSB and 8 to 12 of 40 model runs miss 58 dB.
      - blocks model_sndr_yield
      - Every unit is its own instance (xschem instance arrays), 256 a side.
-     - ``dac`` prints each bit's weight. The 40-seed spread and model_sndr_yield wait for the
-       model (open, in signoff/pending).
+     - ``dac`` prints each bit's weight. ``model`` prints every bit's weight and the model's
+       in-band SNDR for 40 seeds at ss_hot and ss_cold (model_sndr_yield).
    * - R3
      - SHARE opening, the top-plate reset and tracking fell on one clock edge. Every 10 ps of
        wrong-way skew adds 0.7 to 0.8 LSB at 0.7 of full scale through the gain of 4.
      - blocks levels, model_agreement
      - Actions on one node are half a period apart (timing table in the README).
      - ``conversion`` prints share_reset_gap_ns and vint_step_mv at every corner;
-       ``tests/logic`` checks the edge order in Icarus.
+       ``tests/logic`` checks the edge order in Icarus; ``agreement`` compares the model's
+       mean codes with the transistor converter's at tt (model_agreement).
    * - R4
      - C_INT starts at 0 V, so the 4x pair is nearly off for the first conversions and G is
        near zero.
@@ -59,7 +60,8 @@ specification.
      - degrades margin
      - Decision-time target of 1.8 ns at ss; bridges carry tlogic.
      - ``comparator_speed`` from the CLK edge through the real clock path; ``conversion`` at
-       ss with tlogic. The logic flow's setup slack waits for the flow (open).
+       ss with tlogic; ``logic_flow`` times the routed logic with CLK-to-OUT at ss as the input
+       delay of CMP (logic_setup_slack).
    * - R7
      - A 32-conversion run at forced 10 ps steps costs about 41 minutes of CPU.
      - blocks CI

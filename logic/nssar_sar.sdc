@@ -40,12 +40,12 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n}]
 
 # Comparator decision
-# The comparator launches on the compare edges, which are the rising edges of phase. 2.39 ns is the time from the
+# The comparator launches on the compare edges, which are the rising edges of phase. 2.41 ns is the time from the
 # CLK pin to OUT of the loaded comparator bench on the extracted core at ss_cold, the larger of the two slow corners
-# (comparator_speed.clk_to_out_ns, CI run of commit d3df994). That time already holds the path through the phase
+# (comparator_speed.clk_to_out_ns, 2.404 ns with the routed CMP wire). That time already holds the path through the phase
 # flop, so the delay includes the clock's latency. The bench loads OUT with the inputs that read CMP, so only a slope
 # is set here.
-set_input_delay -clock phase -network_latency_included -source_latency_included -max 2.39 [get_ports cmp]
+set_input_delay -clock phase -network_latency_included -source_latency_included -max 2.41 [get_ports cmp]
 set_input_delay -clock phase -network_latency_included -source_latency_included -min 0 [get_ports cmp]
 set_input_transition 0.2 [get_ports cmp]
 

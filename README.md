@@ -95,8 +95,33 @@ for each of 40 fixed seeds on the extracted core and the schematic array:
 
 The weight spread of the MSB over the LSB is σ(b8)/σ(b1), with the weights normalised to 256
 units. Independent unit capacitors give about 8 on that scale, and one shared draw a bit would
-give about 64. The real-number model, its SNDR yield and agreement rows, the logic flow and the
-datasheet are not built yet. `signoff/pending` lists them with every other open item.
+give about 64.
+
+### Real-number model
+
+`nssar_model` (`rtl/nssar_model.sv`) has the macro's pins and runs the real SAR logic, with the
+arrays, the integrator and the comparator as charge equations whose parameters come from the
+block benches (`doc/datasheet.rst` lists them). For each corner and mismatch sample the `model`
+bench runs the short comparator and DAC decks, sets the model's parameters from them, converts
+4096 points of a −1 dBFS coherent sine at bin 61 (238.3 kHz) in Icarus, and measures the
+in-band SNDR with `model/spectrum.py`. The comparator's noise is an estimate from `.noise`,
+since ngspice's devices are silent in a transient.
+
+@MODEL_TABLE@
+
+The `agreement` bench runs the transistor conversion deck at tt and the model on its own block
+figures with the same stimulus. @AGREEMENT@
+
+### SAR logic
+
+The logic has a self-checking Icarus testbench around the model (`benches/logic_bench.sv`). With
+the model's blocks ideal and its noise off, every code must equal the loop's equations, and it
+checks DOUT and DVALID timing, full scale, overload and recovery, and a reset in mid-conversion.
+Its reset test counts every check at which DOUT or DVALID is unknown from power-up on. @LOGIC@
+
+`logic/flow.tcl` takes `nssar_sar` through the kit's stock OpenROAD flow (floorplan to detailed
+route, slow and fast Liberty, a 5% derate, the comparator's CLK-to-OUT time at ss as the input
+delay of CMP). @FLOW@
 
 ## Use
 
