@@ -68,7 +68,22 @@ proc run_deck {name deck settings extra {may_fail {^$}} {cells ""}} {
     if {$title eq "" || [string match {.*} $title]} {
         fail "$deck has no title line"
     }
-    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    set body [join [lrange $lines 1 end] \n]
+
+    # ngspice lowercases a .model line, so a co-simulation image is copied in under a lowercase name
+    # and named relative to the run folder. On a path with capitals the image failed to load and the
+    # run hung.
+    set images [regexp -all -inline {sim_args=\["\$ROOT/([^"]+)"\]} $body]
+    foreach {match path} $images {
+        set image [file join $root $path]
+        if {![file exists $image]} {
+            fail "$deck wants $image, which is not built"
+        }
+        set local "cosim_[string tolower [file tail $path]]"
+        file copy -force $image [file join $run_dir $local]
+        set body [string map [list $match "sim_args=\[\"./$local\"\]"] $body]
+    }
+    set body [string map [list {$ROOT} $root] $body]
     dict for {param value} $settings {
         if {[regsub -line "^\\.param $param=\\S*$" $body ".param $param=$value" body] != 1} {
             fail "$deck has no single .param $param line"
