@@ -419,3 +419,12 @@ now carry 30 fF (``benches/cmp_load.inc``, shared by comparator_speed and compar
 and at ss_cold the decision time went from 1.31 to 1.43 ns to 1.33 to 1.44 ns and CLK-to-OUT
 from 2.27 to 2.39 ns to 2.30 to 2.40 ns (``signoff sim`` of comparator_speed, extracted). The
 logic's constraints take 2.41 ns as the input delay of CMP.
+
+Agreement run hung in a folder with capitals
+--------------------------------------------
+
+In a clone under a path with capital letters the agreement bench's transistor deck never
+advanced: ngspice lowercases a ``.model`` line, so the co-simulation image named by its full
+path could not be opened, and with no logic attached the run waited until its time-out. The
+signoff benches never showed it, because signoff copies the image into each run folder. The
+model runs now do the same, under a lowercase name relative to the run folder.

@@ -90,10 +90,14 @@ specification.
      - The power run uses the netlist before placement, with no clock tree and no wire loads,
        which can hide about 70 uW.
      - blocks power
-     - Open. The power bench runs the mapped netlist, whose nets carry only the cells' own
-       capacitance. Power from the routed netlist with its clock tree and extracted wiring
-       waits for the logic flow.
-     - ``power`` prints the logic part today; power_routed stays in signoff/pending.
+     - The power bench runs the logic as routed by the stock flow, with its clock buffers and
+       the extracted wire capacitance of every net. That took the total from 371 to 458 uW.
+       Port buffers, hold repair in a two-corner session, a three-buffer clock tree and an
+       upsized CMP reader were removed and the floorplan tightened, for 410.8 uW. The row
+       stays open, since the rest needs fewer registers switching on every phase (design
+       notes, "Power over the limit with the routed logic").
+     - ``power`` at tt with the routed netlist (total_uw and its logic, analog and VREFP
+       parts); ``logic_flow`` for the routed logic's timing.
    * - C3
      - At the P1 falling edge a boosted finger gate reaches VIN + VDD while its bottom plate is
        still at VREFN, about 2.1 V gate to drain at ff_hot.
@@ -139,6 +143,8 @@ specification.
        extracted core (CI run of d3df994) against 1,700 s with gear. Device loads are 87 % of
        the time, and about 750 MOSFETs over 32 conversions set a floor near 1,100 s, so the
        15-minute target stays open (converter_cpu) with three attempts in the design notes.
+       With the model's 80 samples, the agreement deck and the routed power run, the CI run of
+       e15a13a took 3,093 s on 8 cores.
      - cpu_time_s of every deck; the CI wall time in the README.
    * - R14
      - The documents lagged the design. The review table called the share switch a

@@ -30,8 +30,8 @@ module nssar_model #(
   parameter real GAIN_30MV = 4.019,
   parameter real OFFSET_V = -0.28e-3,
   parameter real NOISE_V = 1.55e-3,
-  parameter real DECISION_RISE_NS = 0.643,
-  parameter real DECISION_FALL_NS = 0.605,
+  parameter real DECISION_RISE_NS = 0.652,
+  parameter real DECISION_FALL_NS = 0.622,
   parameter real DECISION_TAU_NS = 0.034,
   parameter real CLOCK_PATH_NS = 0.605,
 
@@ -136,8 +136,8 @@ module nssar_model_analog #(
   parameter real GAIN_30MV = 4.019,
   parameter real OFFSET_V = -0.28e-3,
   parameter real NOISE_V = 1.55e-3,
-  parameter real DECISION_RISE_NS = 0.643,
-  parameter real DECISION_FALL_NS = 0.605,
+  parameter real DECISION_RISE_NS = 0.652,
+  parameter real DECISION_FALL_NS = 0.622,
   parameter real DECISION_TAU_NS = 0.034,
   parameter real CLOCK_PATH_NS = 0.605,
   parameter int SEED = 1

@@ -37,11 +37,13 @@ schematic, with estimated wire loads.
 
 The comparator and the integrator network are the drawn core as Magic extracts it (capacitance
 only). The DAC and the input switch are schematics with estimated wire loads, and the logic is
-co-simulated in Icarus (the power row runs it as Yosys-mapped kit cells at transistor level). So
-the comparator rows are extracted figures, and the converter rows come from an extracted core
-inside a schematic converter. Every figure below comes from the CI run of commit d3df994 (`.ci/run`
-in a fresh clone, 2026-12-21), except the three crossed columns, which come from `make crossed` at
-the same commit (`signoff/crossed/record.txt`).
+co-simulated in Icarus (the power row runs it as the routed kit cells at transistor level, with
+their extracted wiring). So the comparator rows are extracted figures, and the converter rows come
+from an extracted core inside a schematic converter. Model figures come from the real-number model
+on block figures that the same run simulates. Every figure below comes from the CI run of commit
+e15a13a (`.ci/run` in a fresh clone, 2026-12-21), except the three crossed columns, which come from
+`make crossed` at commit d3df994 (`signoff/crossed/record.txt`), before the comparator benches
+carried the routed CMP wire.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -49,8 +51,8 @@ the same commit (`signoff/crossed/record.txt`).
 | G with the integrator common mode 50 mV high (extracted) | 3.6 to 4.4 | 4.02 to 4.08 | 3.95 to 4.00 | 4.04 to 4.10 | 3.99 to 4.03 |
 | G with the integrator common mode 50 mV low (extracted) | 3.6 to 4.4 | 3.83 to 3.86 | 3.96 to 4.00 | 3.82 to 3.86 | 3.87 to 3.90 |
 | Comparator offset at the DAC input (extracted) | none | −0.20 to −0.38 mV | −0.34 to −0.38 mV | −0.29 to −0.41 mV | −0.27 to −0.38 mV |
-| Decision time at 1 mV either side of balance, CLKC to OUT (extracted) | 2.5 ns | | 0.94 to 1.03 ns | 1.31 to 1.43 ns | |
-| Time from the CLK pin to OUT, same run (extracted) | 2.5 ns | | 1.88 to 1.98 ns | 2.27 to 2.39 ns | |
+| Decision time at 1 mV either side of balance, CLKC to OUT (extracted) | 2.5 ns | | 0.97 to 1.05 ns | 1.33 to 1.44 ns | |
+| Time from the CLK pin to OUT, same run (extracted) | 2.5 ns | | 1.91 to 1.99 ns | 2.30 to 2.40 ns | |
 
 | Converter row (extracted core) | Limit | tt | ss_hot | ss_cold | ff_hot | ss 1.08 V −40 C, fast passives | ff 1.32 V 125 C, slow passives | ff 1.08 V 125 C |
 |---|---|---|---|---|---|---|---|---|
@@ -61,7 +63,7 @@ the same commit (`signoff/crossed/record.txt`).
 | Integrator step while SHARE is open | 0.1 mV | 0.022 mV | 0.039 mV | 0.039 mV | 0.022 mV | 0.044 mV | 0.020 mV | |
 | Peak gate-to-drain voltage of an MSB input finger | 1.32 V | 1.09 V | 0.99 V | 0.99 V | 1.17 V | 0.97 V | 1.19 V | |
 | Peak drain-to-source voltage of the discharge switches | 1.32 V | 0.76 V | 0.67 V | 0.66 V | 0.88 V | 0.64 V | 0.90 V | |
-| CPU time of the run, one thread | | 1,581 s | 1,197 s | 1,208 s | 1,412 s | 1,236 s | 1,413 s | |
+| CPU time of the run, one thread | | 1,637 s | 1,266 s | 1,266 s | 1,501 s | 1,236 s | 1,413 s | |
 
 At ff, 1.08 V, 125 C the conversion deck stops with ngspice's "timestep too small" at 666 ns,
 where Newton fails at every step size as TRACK rises. The conversion run of `make crossed` at
@@ -73,11 +75,17 @@ listed as open (design notes, "Timestep too small at a crossed corner").
 
 The ideal codes at ±0.7 of full scale are 217.1 and 37.9. The mid-scale step for inputs 0.5 LSB
 apart is 0.75 LSB at tt (limit 0.2 to 0.8 LSB; 0.50 LSB on the schematic core with gear), and
-the overload recovery is 0.5 LSB at tt (limit 3 LSB). Total power at tt is 371 uW against
-400 uW (210 uW logic, 110 uW analog, 51 uW from VREFP).
+the overload recovery is 0.5 LSB at tt (limit 3 LSB). Total power at tt is 410.8 uW, over the
+400 uW limit (244.8 uW logic, 114.9 uW analog, 51.1 uW from VREFP). With the logic as the
+unplaced mapped netlist the same bench read 371 uW. The routed logic carries about 700 fF of wire
+and the fanout buffers that the Liberty limit of 8 asks for, and the row stays open until the
+logic switches fewer registers on every phase (design notes, "Power over the limit with the
+routed logic").
 
 The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
-the CLK pin misses the 1.8 ns design target at ss_cold by 0.47 to 0.59 ns. About 0.95 ns of it
+the CLK pin misses the 1.8 ns design target at ss_cold by 0.50 to 0.60 ns. The comparator benches load
+OUT with the twelve logic inputs that read CMP and 30 fF of wire, 12 fF between the blocks and
+17.9 fF routed inside the logic. About 0.95 ns of it
 is the clock path (input buffer, phase flop, clock gate and CLKC driver). The drawn core measures
 191 × 118 um and passes DRC and LVS in its own configuration, whose row holds G at tt, ss_cold
 and ff_hot (`signoff/nssar_core.toml`, SIGNOFF PASS in the same CI run).
@@ -89,13 +97,17 @@ for each of 40 fixed seeds on the extracted core and the schematic array:
 |---|---|---|---|
 | G of every sample at ±5 mV, the slope between two balance points | 3.6 to 4.4 | 3.74 to 4.31 | 3.72 to 4.27 |
 | Offset at the DAC input, σ (recorded, stretch bound 50 mV) | none | 37.8 mV | 35.2 mV |
-| Decision time at 1 mV either side of balance, CLKC to OUT | 2.5 ns | 0.94 to 1.04 ns | 1.29 to 1.46 ns |
+| Decision time at 1 mV either side of balance, CLKC to OUT | 2.5 ns | 0.96 to 1.06 ns | 1.32 to 1.47 ns |
 | σ(b8)/σ(b1) | near 8 | 7.5 | 7.4 |
-| CPU time a sample, mean and largest | 30 s | 21.5 and 27.1 s | 18.6 and 24.5 s |
+| In-band SNDR of the model, least and greatest | 58 dB in 38 of 40 | 64.0 to 66.4 dB | 64.3 to 67.9 dB |
+| Samples at 58 dB or more | 38 of 40 | 40 of 40 | 40 of 40 |
+| Comparator noise at the DAC input, estimate from `.noise` | | 1.79 to 1.93 mV | 1.08 to 1.19 mV |
+| CPU time a sample, block runs, model and spectrum, mean and largest | 30 s | 30.2 and 45.3 s | 34.2 and 41.2 s |
 
 The weight spread of the MSB over the LSB is σ(b8)/σ(b1), with the weights normalised to 256
 units. Independent unit capacitors give about 8 on that scale, and one shared draw a bit would
-give about 64.
+give about 64. `doc/datasheet.rst` gathers these figures for a chip team, with the model's
+parameters, the timing diagram and plots.
 
 ### Real-number model
 
@@ -107,21 +119,30 @@ bench runs the short comparator and DAC decks, sets the model's parameters from 
 in-band SNDR with `model/spectrum.py`. The comparator's noise is an estimate from `.noise`,
 since ngspice's devices are silent in a transient.
 
-@MODEL_TABLE@
+At tt, without mismatch, the model reads 67.1 dB in band at −1 dBFS (stretch row 64 dB, and
+the project row model_sndr_typical holds 58 dB there so that a block fault shows in one short
+run). The mismatch table above gives its spread at the slow corners. A model sample takes more
+CPU than the plan's 30 s, mostly in the comparator_gain searches (open, model_cpu).
 
 The `agreement` bench runs the transistor conversion deck at tt and the model on its own block
-figures with the same stimulus. @AGREEMENT@
+figures with the same stimulus. The model's mean codes are 217.17 and 37.83 against
+217.00 and 38.00 on transistors, 0.17 LSB apart (limit 0.3 LSB). The remaining difference is
+the model's sampling and comparator noise, since the transistor transient is silent.
 
 ### SAR logic
 
 The logic has a self-checking Icarus testbench around the model (`benches/logic_bench.sv`). With
 the model's blocks ideal and its noise off, every code must equal the loop's equations, and it
 checks DOUT and DVALID timing, full scale, overload and recovery, and a reset in mid-conversion.
-Its reset test counts every check at which DOUT or DVALID is unknown from power-up on. @LOGIC@
+Its reset test counts every check at which DOUT or DVALID is unknown from power-up on. Over
+1,271 conversions and 55,911 checks it printed failures = 0 and unknown_outputs = 0.
 
 `logic/flow.tcl` takes `nssar_sar` through the kit's stock OpenROAD flow (floorplan to detailed
 route, slow and fast Liberty, a 5% derate, the comparator's CLK-to-OUT time at ss as the input
-delay of CMP). @FLOW@
+delay of CMP). The routed logic has 205 cells (3,453 um² of cell area) on a die of about 11,150 um². The `logic_flow`
+bench reads the routed database, extracts it with OpenRCX and times it at each corner in its own
+session: 0 route violations, setup slack 0.065 ns at slow and hold slack 0.137 ns at
+fast. The flow takes about 170 s of CPU.
 
 ## Use
 
@@ -132,18 +153,25 @@ Two commands do all the set-up and work from a fresh clone with the kit under `$
 | `make` | netlists the cells, builds the logic and runs the typical conversion bench, printing its codes |
 | `make test` | what CI runs: the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
+Other targets: `make model` builds the model's Icarus images with its default figures, `make
+model-test` runs the spectrum code's tests on synthetic sines of known SNDR (part of `make
+test`), and `make logic-flow` takes the logic through the OpenROAD flow and writes the routed
+netlist that the power bench runs.
+
 Longer runs stay out of CI. `make crossed` runs each block's shortest bench once at seven crossed
 corners of the specification's range (ff at 1.08 V and 125 C; sf and fs at 1.08 V, -40 and 125 C;
 ss devices with fast passives; ff devices with slow passives), two at a time, and writes
-`signoff/crossed/record.txt`. `make layout` draws the core and `make plot` renders
-`doc/nssar_core.png` from it.
+`signoff/crossed/record.txt`. `make layout` draws the core, and `make plot` renders the core's
+picture, the model's spectrum and NTF and the typical ±0.7 full-scale codes for the datasheet
+(it needs matplotlib and the last signoff run's conversion log).
 
 The project needs the `signoff` command, which judges every figure against the specification's
 limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is
 on the list of open items in `signoff/pending`, which CI prints. CI runs `.ci/run`, which installs
-what it needs and calls `make test`. The CI run of commit d3df994 took 2,747 s of wall time on 8 cores
-while `make crossed` ran beside it, two runs at a time. Its converter decks took 1,197 to 1,581 s of
-CPU each, over the plan's 15 minutes, and run with a 60-minute time-out, so they set the CI time.
+what it needs and calls `make test`. The CI run of commit e15a13a took 3,093 s of wall time on 8 cores,
+over the 30 minutes that CI aims at. Its converter decks took 1,266 to 1,644 s of CPU each, over the
+plan's 15 minutes, and run with a 60-minute time-out. signoff starts runs in the order of the
+rows, so the agreement and overload decks wait for the 81 model samples and end the run.
 The `dac` bench (alpha, code gain, bit weights, tracking error) has no row of its own and runs
 with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
 
@@ -186,9 +214,10 @@ the loop cannot lock into alternating full-scale codes after an overload.
 | `xschem/` | the four analog cells and the core that holds two of them, as xschem schematics |
 | `layout/` | the Magic script that draws `nssar_core`, and the script for its picture |
 | `spice/` | the converter top `nssar` with estimated wire loads, and the logic's co-simulation wrapper |
-| `rtl/` | the SAR logic `nssar_sar` in SystemVerilog |
-| `logic/` | Yosys mapping to kit cells and the netlist converter |
-| `benches/` | ngspice decks, one for each bench of the signoff configuration |
+| `rtl/` | the SAR logic `nssar_sar` and the real-number model `nssar_model` in SystemVerilog |
+| `logic/` | Yosys mapping to kit cells, the OpenROAD flow script with its constraints, and the netlist converter |
+| `model/` | the numpy spectrum code and the datasheet's plot script |
+| `benches/` | ngspice decks and the command benches (model, agreement, logic bench and flow) of the signoff configuration |
 | `signoff/` | the signoff configurations (converter and drawn core), the locked limits, the open items, and the crossed-corner configuration and record |
-| `tests/` | the logic's Icarus test bench, converter tests and planted faults |
-| `doc/` | design notes, the design review table and the core's layout picture |
+| `tests/` | the logic's Icarus test bench, the netlist converter's and spectrum code's tests, their cases (`tests/cases/`) and planted faults |
+| `doc/` | the datasheet, design notes, the design review table and the plots |
