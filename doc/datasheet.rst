@@ -243,8 +243,9 @@ the same run simulated. Limits are the specification's.
 The power row is open. With the logic as its unplaced mapped netlist the total was 371 uW, and the
 routed logic's wiring and fanout buffers add the rest. The crossed corners (sf and fs at 1.08 V,
 ss devices with fast passives, ff devices with slow passives, ff at 1.08 V and 125 C) are recorded
-by ``make crossed`` in ``signoff/crossed/record.txt``. There, every row is met except that the
-conversion deck stops with ngspice's "timestep too small" at ff, 1.08 V, 125 C.
+by ``make crossed`` at commit d3df994 in ``signoff/crossed/record.txt``. There, every row is met
+except that the conversion deck stops with ngspice's "timestep too small" at ff, 1.08 V,
+125 C.
 
 Plots
 -----

@@ -144,6 +144,10 @@ bench reads the routed database, extracts it with OpenRCX and times it at each c
 session: 0 route violations, setup slack 0.065 ns at slow and hold slack 0.137 ns at
 fast. The flow takes about 170 s of CPU.
 
+What is not met yet is listed in `signoff/pending`, which CI prints: the power row (410.8 uW
+against 400 uW), the CPU time of the converter decks and of a model sample against the plan's
+budgets, and the timestep stop at the crossed corner ff, 1.08 V, 125 C.
+
 ## Use
 
 Two commands do all the set-up and work from a fresh clone with the kit under `$PDK_ROOT`:
