@@ -85,26 +85,26 @@ CROSSED := signoff/crossed/amidband_nssar_crossed.toml
 CROSSED_RECORD := signoff/crossed/record.txt
 CROSSED_FULL := ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSED_COMPARATOR := sf_cold_low sf_hot_low fs_cold_low fs_hot_low
-# One lane takes a converter run while the other works through the short benches, then both take
-# the remaining converter runs.
-CROSSED_RUNS := conversion/$(word 1,$(CROSSED_FULL)) \
+CROSSED_MIDSCALE := tt ss_hot ss_cold ff_hot $(CROSSED_FULL)
+CROSSED_JOBS ?= $(shell nproc)
+# The converter decks go first, then the short benches fill the lanes that are left.
+CROSSED_RUNS := $(CROSSED_FULL:%=conversion/%) $(CROSSED_MIDSCALE:%=midscale/%) \
   $(foreach corner,$(CROSSED_FULL) $(CROSSED_COMPARATOR),flop_delay/$(corner)) \
   $(foreach corner,$(CROSSED_FULL) $(CROSSED_COMPARATOR),comparator_speed/$(corner) comparator_gain/$(corner)) \
-  $(CROSSED_FULL:%=dac/%) \
-  $(patsubst %,conversion/%,$(wordlist 2,3,$(CROSSED_FULL)))
+  $(CROSSED_FULL:%=dac/%)
 
 .PHONY: crossed crossed-runs crossed-record FORCE
 
-# Two runs at a time, one core each. The record is written even when a run fails.
+# One core a run. The record is written even when a run fails.
 crossed: netlist logic layout
 	@rm -rf build/crossed
-	$(MAKE) -k -j2 crossed-runs; status=$$?; $(MAKE) crossed-record; exit $$status
+	$(MAKE) -k -j$(CROSSED_JOBS) crossed-runs; status=$$?; $(MAKE) crossed-record; exit $$status
 
 crossed-record:
 	@{ echo "make crossed at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; echo; \
 	for run in $(CROSSED_RUNS); do \
 	  echo "== $$run"; cat build/crossed/$$run.log 2>/dev/null || echo "no run"; \
-	  grep -h -E '^(code [0-9]+ |[a-z_0-9]+ = )' build/crossed/$$run/spec/*/*/run.log 2>/dev/null; \
+	  grep -h -E '^(code [0-9]+ |int_after_share [0-9]+ |[a-z_0-9]+ = )' build/crossed/$$run/spec/*/*/run.log 2>/dev/null; \
 	  echo; \
 	done; } > $(CROSSED_RECORD)
 

@@ -7,9 +7,10 @@ midscale: 16 conversions at +0.25 LSB and 16 at -0.25 LSB around mid-scale
 .include $ROOT/spice/nssar_logic_cosim.spice
 .model nssar_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/nssar_sar_cosim.vvp"] delay={tlogic}
 .include $ROOT/benches/converter_testbench.inc
+.csparam lsb_volts = {2*vref/256}
 
 .control
-save vdd d7 d6 d5 d4 d3 d2 d1 d0 dvalid
+save vdd d7 d6 d5 d4 d3 d2 d1 d0 dvalid xdut.share xdut.xanalog.intp xdut.xanalog.intn
 * XSPICE cuts trtol to 1 whenever A devices exist; ours are digital and set their own breakpoints
 set xtrtol=7
 * The step may grow to 0.4 ns between edges. At the default limit, the 0.1 ns print step, a 400 ns window
@@ -39,6 +40,18 @@ while k <= 30
   echo "code $&conversion $&code_read"
   let k = k + 1
 end
+* integrator differential after each share, in LSB at the DAC input
+let int_differential = v(xdut.xanalog.intp) - v(xdut.xanalog.intn)
+let share_count = 1
+while share_count <= 30
+  meas tran share_end when v(xdut.share)=$&vh fall=$&share_count
+  let share_read = share_end + 0.3n
+  meas tran int_read find int_differential at=$&share_read
+  let int_lsb = int_read/lsb_volts
+  echo "int_after_share $&share_count $&int_lsb"
+  let share_count = share_count + 1
+end
+
 let mean_code_high = sum_high/12
 let mean_code_low = sum_low/12
 let step_lsb = mean_code_high - mean_code_low
