@@ -1,4 +1,4 @@
-* nssar_core comparator decision time at 1 mV either side of its offset, and at 10 mV
+* nssar_core comparator decision time at 1 mV either side of its offset and at 10 mV, and the converter's clock path
 
 * dac_offset is the DAC-input offset from comparator_gain (mean of its two balance points). The trial sits
 * 1 mV below it (side = -1, OUT rises) or above it (side = 1, OUT falls), and OUT starts at the other level.
@@ -19,11 +19,28 @@ Rrefp vrefp_src vrefp 10
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 
-* compare clock through the converter's CLKC driver and wire, as in comparator_gain
-Vclk clk 0 pulse(0 {vdd} 0.3n 50p 50p 3.075n 6.25n)
-Rclk clk clkin 50
-Xclkc clkc clkin vdl 0 sg13g2_buf_4
+* CLK pin, its wire and the macro's input buffer
+Vclk clk_src 0 pulse(0 {vdd} 0.3n 50p 50p 3.075n 6.25n)
+Rclk clk_src clk 50
+Cwclk clk 0 10f
+Xclkbuf clki clk vdl 0 sg13g2_buf_4
+
+* phase flop, released from reset before the first CLK edge
+Vrst rst_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Rrst rst_src rst_n 50
+Xphase phase phase_n clki phase_n rst_n vdl 0 sg13g2_dfrbp_1
+
+* compare gate, open as in the bit slots, its driver and the CLKC wire
+Xcmpgate gclk phase vdl vdl 0 sg13g2_lgcp_1
+Xclkc clkc gclk vdl 0 sg13g2_buf_4
 Cwclkc clkc 0 12f
+
+* Rest of the logic's clock fan-out as the kit's pin capacitances (typical Liberty): on CLKI the
+* falling-edge NOR, on phase six flop clocks and the output gate, on phase_n eleven AND inputs.
+* The cells themselves would triple the deck's CPU time.
+Cfanclki clki 0 2.9f
+Cfanphase phase 0 21.6f
+Cfanphasen phase_n 0 28f
 
 * DAC top plates and integrator plates, as in comparator_gain
 Vdacp dacp_src 0 {vref + (dac_offset + side*overdrive)/2}
@@ -47,28 +64,35 @@ Rintn intn_src intn 2k
 .csparam large_overdrive = {large_overdrive}
 
 .control
-save clkc out xdut.xcomparator_lp xdut.xcomparator_ln
+save clk clkc out xdut.xcomparator_lp xdut.xcomparator_ln
 let half = supply/2
 let rise_time = 0
 let fall_time = 0
 let integration_time = 0
+let clock_path = 0
 
 * below the offset, OUT rises
-* The integration ends as the latch starts to regenerate, taken where its common mode has fallen 10% below VDD.
-tran 20p 2.8n
+* Each run stops as OUT crosses half the supply. The integration ends as the latch starts to regenerate,
+* taken where its common mode has fallen 10% below VDD.
+stop when v(out) > $&half
+tran 20p 4n
+meas tran clock_delay trig v(clk) val=$&half rise=1 targ v(clkc) val=$&half rise=1
 meas tran rise_delay trig v(clkc) val=$&half rise=1 targ v(out) val=$&half rise=1
 let latch_cm = (v(xdut.xcomparator_lp) + v(xdut.xcomparator_ln))/2
 let latch_start = 0.9*supply
 meas tran latch_delay trig v(clkc) val=$&half rise=1 targ latch_cm val=$&latch_start fall=1
 let rise_time = rise_delay
 let integration_time = latch_delay
+let clock_path = clock_delay
 destroy all
 
 * above the offset, OUT falls
 alterparam side = 1
 alterparam out_start = $&supply
 reset
-tran 20p 2.8n
+delete all
+stop when v(out) < $&half
+tran 20p 4n
 meas tran fall_delay trig v(clkc) val=$&half rise=1 targ v(out) val=$&half fall=1
 let fall_time = fall_delay
 destroy all
@@ -78,7 +102,9 @@ alterparam side = -1
 alterparam out_start = 0
 alterparam overdrive = $&large_overdrive
 reset
-tran 20p 2.3n
+delete all
+stop when v(out) > $&half
+tran 20p 4n
 meas tran large_delay trig v(clkc) val=$&half rise=1 targ v(out) val=$&half rise=1
 
 * CPU time of this process from /proc, in 10 ms ticks
@@ -89,7 +115,8 @@ let decision_time_ns = fall_time*1e9
 print decision_time_ns
 let decision_time_large_ns = large_delay*1e9
 let integration_time_ns = integration_time*1e9
-print decision_time_large_ns integration_time_ns
+let clock_path_ns = clock_path*1e9
+print decision_time_large_ns integration_time_ns clock_path_ns
 .endc
 
 .end

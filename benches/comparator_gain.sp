@@ -53,12 +53,14 @@ Rintn intn_src intn 2k
 * next stage: the SAR register input
 Xreg reg_q reg_qn 0 out vdl vdl 0 sg13g2_dfrbp_1
 
+* output-buffer split, a probe that ends each comparison as soon as the decision is made
+Bsplit split 0 v=v(xdut.xcomparator_sp)-v(xdut.xcomparator_sn)
+Rsplit split 0 1meg
+
 .control
-* latch and output-buffer nets inside the comparator, to change along with the DUT line
+* latch nets inside the comparator, to change along with the DUT line and the split probe
 set latch_p = xdut.xcomparator_lp
 set latch_n = xdut.xcomparator_ln
-set buffer_p = xdut.xcomparator_sp
-set buffer_n = xdut.xcomparator_sn
 
 * balance points: integrator input and common-mode offset, in pairs of opposite polarity
 let int_input = 0*vector(8)
@@ -96,7 +98,10 @@ end
 
 let half = supply/2
 let full_stop = 3.3n
-let stop_time = full_stop
+let split_level = 0.8*supply
+let split_low = -split_level
+stop when v(split) > $&split_level
+stop when v(split) < $&split_low
 let linear_limit = 0.25*supply
 let slope = 0
 let threshold = 0
@@ -107,7 +112,6 @@ let comparisons = 0
 let estimate = 0
 let decision = 0
 let decided = 0
-let decision_at = 0
 let linear = 0
 let side = 0
 let previous_side = 0
@@ -157,49 +161,27 @@ while p < points
     alter @vdacp[dc] = $&dac_p
     alter @vdacn[dc] = $&dac_n
 
-    * one comparison, run again in full if it had not settled by the short stop time
-    let attempt = 0
-    while attempt < 2
-      tran 20p $&stop_time
-      let latch_diff = v($latch_p) - v($latch_n)
-      let latch_cm = (v($latch_p) + v($latch_n))/2
-      let buffers = v($buffer_p) + v($buffer_n)
-      * With a weak integrator pair the latch common mode can stay above half the supply; the
-      * trial then has no estimate, and the search falls back to steps and halving.
-      let latch_mid = 2*supply
-      meas tran latch_mid find latch_diff when latch_cm=$&half fall=1
-      let last = length(v(out)) - 1
-      let estimate = latch_mid
-      let decision = v(out)[last]
-      let decided = 0
-      if v($buffer_n)[last] > half
-        if decision > half
-          let decided = 1
-        end
-      end
-      if v($buffer_p)[last] > half
-        if decision < half
-          let decided = 1
-        end
-      end
-      if decided = 1
-        meas tran buffers_up when buffers=$&half rise=1
-        let decision_at = buffers_up
-      end
-      destroy all
-      let comparisons = comparisons + 1
-      if decided = 1
-        if stop_time = full_stop
-          let stop_time = decision_at + 0.7n
-          if stop_time > full_stop
-            let stop_time = full_stop
-          end
-        end
-        break
-      end
-      let stop_time = full_stop
-      let attempt = attempt + 1
+    * one comparison, stopped once the buffers have split by most of the supply
+    tran 20p $&full_stop
+    let latch_diff = v($latch_p) - v($latch_n)
+    let latch_cm = (v($latch_p) + v($latch_n))/2
+    * With a weak integrator pair the latch common mode can stay above half the supply; the
+    * trial then has no estimate, and the search falls back to steps and halving.
+    let latch_mid = 2*supply
+    meas tran latch_mid find latch_diff when latch_cm=$&half fall=1
+    let last = length(v(split)) - 1
+    let estimate = latch_mid
+    let decided = 0
+    let decision = 0
+    if v(split)[last] < -split_level
+      let decided = 1
+      let decision = supply
     end
+    if v(split)[last] > split_level
+      let decided = 1
+    end
+    destroy all
+    let comparisons = comparisons + 1
     if decided = 0
       let failures = failures + 1
       break
@@ -356,6 +338,7 @@ end
 
 * energy of one comparison from VDD, reset included
 if common_mode_pairs > 0
+  delete all
   let dac_p = vref
   alter @vdacp[dc] = $&dac_p
   alter @vdacn[dc] = $&dac_p

@@ -28,6 +28,7 @@ foreach value [dict get $figures decision_time_ns] {
 }
 puts [format "decision_tau_ns = %.5f" [dict get $figures decision_tau_ns]]
 puts [format "integration_time_ns = %.4f" [dict get $figures integration_time_ns]]
+puts [format "clock_path_ns = %.4f" [dict get $figures clock_path_ns]]
 puts [format "noise_density_nv = %.3f" [dict get $figures noise_density_nv]]
 puts [format "noise_mv = %.4f" [dict get $figures noise_mv]]
 foreach bit {8 7 6 5 4 3 2 1 0} {

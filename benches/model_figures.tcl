@@ -157,7 +157,8 @@ proc block_figures {} {
     dict set result offset_mv [figure $gain offset_mv 1 gain]
     set cpu [expr {$cpu + [figure $gain cpu_time_s 1 gain]}]
 
-    # decision time 1 mV either side of the offset and 10 mV below it, and the integration time
+    # decision time 1 mV either side of the offset and 10 mV below it, the integration time, and the clock path
+    # from the CLK pin to CLKC at the core through the converter's input buffer, phase flop, gate and driver
     set offset_v [format %.6e [expr {[dict get $result offset_mv]/1000.0}]]
     set decision [run_deck decision comparator_decision.sp [dict create dac_offset $offset_v large_overdrive 10m] {}]
     lassign [figure $decision decision_time_ns 2 decision] rise_ns fall_ns
@@ -165,6 +166,7 @@ proc block_figures {} {
     dict set result decision_time_ns [list $rise_ns $fall_ns]
     dict set result decision_tau_ns [expr {max(0.0, ($rise_ns - $large_ns)/log(10.0))}]
     dict set result integration_time_ns [figure $decision integration_time_ns 1 decision]
+    dict set result clock_path_ns [figure $decision clock_path_ns 1 decision]
     set cpu [expr {$cpu + [figure $decision cpu_time_s 1 decision]}]
 
     # Input-referred noise, estimated from .noise (ngspice has no periodic noise analysis and its devices are
@@ -199,10 +201,6 @@ proc block_figures {} {
     dict set result array_capacitance_f $top_capacitance
     dict set result integrator_capacitance_f 5.37e-12
     dict set result share_ratio [expr {$top_capacitance/($top_capacitance + 5.37e-12)}]
-
-    # The clock path from CLK to the comparator is 0.605 ns at tt (comparator_speed, CLK to OUT less CLKC to OUT)
-    # and is scaled with the corner's flop delay.
-    dict set result clock_path_ns [expr {0.605*$::env(SIGNOFF_TLOGIC)/0.25e-9}]
 
     dict set result cpu_time_s $cpu
     return $result

@@ -382,6 +382,59 @@ the operating point of each comparison. Three attempts were recorded:
 A shorter settling margin and a larger first jump of the search gave more comparisons, not
 fewer. The item stays open (model_cpu).
 
+Later attempts, on the same four samples at ss_cold (``signoff sim -j 2 ... model --corner
+ss_cold --samples 4``, before and after):
+
+- Each comparison of the gain search now stops as soon as the two output buffers have split by
+  80 % of the supply (``stop when`` on a probe of their difference), in place of a stop time
+  0.7 ns after the last decision and a rerun in full when a comparison had not settled. Every
+  trial takes the same decision as before, and G, G at 30 mV and the offset are the same to the
+  printed digits (for example 3.98284, 4.09314 and -55.9043 mV in sample 2). In one scratch run of
+  sample 2 the deck took 9.9 s against 11.9 s, with 17 comparisons against 18.
+- An operating point starts from zero and takes about 127 Newton iterations of gmin stepping, a
+  quarter of the search. With every node of a previous solution as ``.nodeset`` and plain Newton
+  it took 4, with the comparator's nodes alone 45, and with a guess of the tail nodes 231. ngspice
+  has no way to take a solution over from one analysis to the next within a run, so the search
+  keeps its operating points.
+- The decision deck's three runs (``alterparam`` and ``reset``) reload the netlist each time,
+  about 1 s of CPU. One transient with three compares, the plates set between them through stiff
+  sources by ``stop``, ``alter`` and ``resume``, lost the second decision in its first trial and
+  was not pursued.
+
+With the clock path now measured in the decision deck (see below), the samples took 28.3 to
+36.4 s of CPU (two runs side by side on a machine with a load near 7), against 21.8 to 26.1 s
+before on a machine with a load near 5. The decision deck went from about 4.3 to 6.6 to 7.7 s.
+The Icarus run of the model takes 4.8 s on its own (4,128 conversions of the gate-level logic),
+so a sample at 15 s leaves about 9 s for every deck. The item stays open.
+
+Clock path scaled from tt
+-------------------------
+
+The model took its CLK-to-CLKC time as tt's 0.605 ns scaled by the corner's flop delay. The
+decision deck now drives CLKC as the converter does: the CLK pin through 50 ohm and 10 fF, the
+input buffer, the phase flop, the compare gate, the buf_4 and 12 fF. The rest of the logic's clock
+fan-out is held as the kit's typical pin capacitances (2.9 fF on CLKI, 21.6 fF on phase and 28 fF
+on phase_n), because the cells themselves would triple the deck's CPU time. At ss_cold the path
+reads 0.934 to 0.969 ns over four mismatch samples, against 0.968 ns scaled. The decision times
+from CLKC moved by -16 to +16 ps with the real CLKC edge (1.4114 and 1.3149 ns in sample 1 against
+1.3948 and 1.3280 ns). SNDR moved by less than 0.11 dB in the same samples.
+
+Share deck reads a weak share
+-----------------------------
+
+A first share deck (``benches/share.sp``) puts the extracted core between two plate capacitors
+of the array's top-plate capacitance with the 8 fF wire, holds a 40 mV residue on them, presets
+the integrator and drives SHARE for one period through a buf_2 and 12 fF. It measures the plates'
+capacitance with a known charge step (1.348 pF, against 1.35 pF put in) and then the share. The
+integrator took only 4.2 % of the residue at tt and almost none at ss_cold (sample 2), where the
+loop's equations ask for about 20 %. The share gate rose to only 1.37 V at ss_cold, and only
+about 2 ns after SHARE, against 1.86 V at tt in the schematic runs of the booster. In the
+booster, the PMOS that precharges boost_top from VDD has its gate on the share gate itself, so
+we suspect that it holds boost_top at VDD until the share gate is within a threshold of VDD, while
+the share gate charges from boost_top only as boost_bottom rises. This is not confirmed. The reading has not yet
+been checked against the share in the conversion deck, so the deck is not yet used by the model,
+which keeps the design ratio. A share this weak would fit the dead zone of design review R20.
+
 Power over the limit with the routed logic
 ------------------------------------------
 
