@@ -187,24 +187,24 @@ set devices {
     {MI2    p 1   {VDD CLKB}   {CLKC}}
     {PDUMMY p 1   {VDD VDD}    {VDD}}
 
-    {M1     n 2   {INTP DACP INTP} {share_gate share_gate}}
-    {M3     n 2   {INTN DACN INTN} {share_gate share_gate}}
+    {M1     n 2   {INTP DACP INTP DACP INTP} {share_gate share_gate share_gate share_gate}}
+    {M3     n 2   {INTN DACN INTN DACN INTN} {share_gate share_gate share_gate share_gate}}
     {M10    n 1.5 {VSS RST_B}  {RST}}
-    {START  n 0.5 {boost_bottom switch_drive boost_bottom} {share_buf share_gate}}
+    {START  n 2   {boost_bottom switch_drive boost_bottom} {share_buf share_gate}}
     {M16    hn 1  {share_gate discharge_mid} {VDD}}
     {M25    n 1   {discharge_mid VSS} {share_n}}
-    {SHAREN n 0.5 {share_n VSS share_late_n} {SHARE share_buf}}
-    {BUFN   n 1   {share_buf VSS boost_bottom} {share_n share_late_n}}
+    {SHAREN n 2   {share_n VSS share_late_n VSS} {SHARE share_buf share_buf}}
+    {BUFN   n 2   {share_buf VSS boost_bottom} {share_n share_late_n}}
 
     {M5     p 2   {VREFP INTP VREFP INTP VREFP INTP VREFP INTP VREFP INTP VREFP INTP VREFP} {RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B}}
     {M6     p 2   {VREFP INTN VREFP INTN VREFP INTN VREFP INTN VREFP INTN VREFP INTN VREFP} {RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B RST_B}}
     {M9     p 1.5 {VDD RST_B VDD} {RST RST}}
     {M13    p 0.5 {switch_drive VDD} {share_buf}}
-    {SHAREP p 1   {share_n VDD share_late_n} {SHARE share_buf}}
-    {M21    p 2   {share_buf VDD} {share_n}}
+    {SHAREP p 2   {share_n VDD share_late_n} {SHARE share_buf}}
+    {M21    p 2   {share_buf VDD share_buf} {share_n share_n}}
     {M11    p 1   {VDD boost_top} {share_gate}}
-    {M12    p 2   {boost_top share_gate} {switch_drive}}
-    {M17    p 2   {VREFP boost_bottom} {share_late_n}}
+    {M12    p 2   {boost_top share_gate boost_top} {switch_drive switch_drive}}
+    {M17    p 2   {VREFP boost_bottom VREFP boost_bottom VREFP} {share_late_n share_late_n share_late_n share_late_n}}
 
     {PTAP   tap p 1 VSS}
     {NTAP   tap n 1 VDD}
@@ -218,9 +218,9 @@ set devices {
 # the core's centre with dummies at both ends, and the tail equalizers on the axis. The cross
 # pairs of the latch meet on the axis too, so that their cross wiring stays short.
 set rows {
-    {integrator_n {PTAP M1 gap 2 M10 START M25 SHAREN BUFN gap 1.5 M16 gap 1.5 M3/f PTAP}}
-    {integrator_p {{well VDD NTAP M5 gap 1 M9 M13 SHAREP M21} gap 2.5 {well boost_top NTAPB M11 M12} gap 2.5
-                   {well VREFP NTAPR M17} gap 2.5 {well VDD M6/f NTAP}}}
+    {integrator_n {PTAP M1 gap 1.49 M10 START M25 SHAREN BUFN gap 1.5 M16 gap 1.5 M3/f PTAP}}
+    {integrator_p {{well VDD NTAP M5 M9 M13 SHAREP M21} gap 1.98 {well boost_top NTAPB M11 M12} gap 1.98
+                   {well VREFP NTAPR M17} gap 1.98 {well VDD M6/f NTAP}}}
     {input_lower  {PTAP DUMMY B2 B1 DUMMY MEB DUMMY/f B2/f B1/f DUMMY/f PTAP}}
     {input_upper  {PTAP DUMMY B1 B2 A1 MEA A2/f B1/f B2/f DUMMY/f PTAP}}
     {latch_n      {PTAP NDUMMY MI1 MK1 MO2 INVNP MN1/f MN2 INVNN/f MO4/f MK3/f MI1/f NDUMMY/f PTAP}}
@@ -247,7 +247,7 @@ set ports {DACP DACN INTP INTN SHARE RST CLKC OUT VREFP VDD VSS}
 
 # MIMs: integration caps of the comparator and the share booster above the rows, C_INT beside
 set c_small 4.4
-set c_boost 7.3
+set c_boost 20.0
 set c_int 59.8
 
 # ---------------------------------------------------------------------------------------------
@@ -640,7 +640,7 @@ mim $small_x $mim_y $c_small Q VSS -1 [expr {$mim_y + 3.2}] [expr {$mim_y + 0.2}
 
 # share booster cap below the integrator rows, away from the comparator
 set boost_y [expr {-$c_boost - 3.0}]
-mim [expr {-$c_boost / 2}] $boost_y $c_boost boost_top boost_bottom 1 [expr {$boost_y + 6.0}] [expr {$boost_y + 5.0}]
+mim [expr {-$c_boost / 2}] $boost_y $c_boost boost_top boost_bottom 1 [expr {$boost_y + $c_boost - 1.3}] [expr {$boost_y + $c_boost - 2.3}]
 
 # C_INT a side, mirrored about the core's axis, plates out toward the rows
 set outer [expr {$block_half + 1.0 + [llength $spines_right] * $spine_pitch + 6.0}]

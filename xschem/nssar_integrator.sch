@@ -17,19 +17,19 @@ T {Share switches: NMOS on a boosted gate. A PMOS with its gate at VDD conducts 
 sits at 1.345 V at 1.08 V, which would leak the residue into C_INT. With the gate at VREFP + VDD the
 NMOS sees VDD from gate to channel. Series C of DAC and C_INT is 1.07 pF, so three time constants
 in P20 less the logic delay need R under 800 ohm at ss_cold. DAC side on the drain (inner strips).} 0 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l100 lab=DACP}
 C {lab_pin.sym} 80 300 0 0 {name=l101 lab=share_gate}
 C {lab_pin.sym} 120 330 0 0 {name=l102 lab=INTP}
 C {lab_pin.sym} 120 300 0 0 {name=l103 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l110 lab=DACN}
 C {lab_pin.sym} 280 300 0 0 {name=l111 lab=share_gate}
 C {lab_pin.sym} 320 330 0 0 {name=l112 lab=INTN}
 C {lab_pin.sym} 320 300 0 0 {name=l113 lab=VSS}
 T {Share booster: boost_top is charged to VDD while SHARE is low, then lifted by VREFP.
 80 fF is ten times the switches' gate load. The start device pulls switch_drive down before boost_bottom rises.} 500 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l120 lab=boost_top}
 C {lab_pin.sym} 600 330 0 0 {name=l121 lab=boost_bottom}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l130 lab=VDD}
 C {lab_pin.sym} 780 300 0 0 {name=l131 lab=share_gate}
 C {lab_pin.sym} 820 330 0 0 {name=l132 lab=boost_top}
 C {lab_pin.sym} 820 300 0 0 {name=l133 lab=boost_top}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M12 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l140 lab=boost_top}
 C {lab_pin.sym} 980 300 0 0 {name=l141 lab=switch_drive}
 C {lab_pin.sym} 1020 330 0 0 {name=l142 lab=share_gate}
@@ -47,12 +47,12 @@ C {lab_pin.sym} 1220 270 0 0 {name=l150 lab=VDD}
 C {lab_pin.sym} 1180 300 0 0 {name=l151 lab=share_buf}
 C {lab_pin.sym} 1220 330 0 0 {name=l152 lab=switch_drive}
 C {lab_pin.sym} 1220 300 0 0 {name=l153 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l160 lab=switch_drive}
 C {lab_pin.sym} 1380 300 0 0 {name=l161 lab=share_buf}
 C {lab_pin.sym} 1420 330 0 0 {name=l162 lab=boost_bottom}
 C {lab_pin.sym} 1420 300 0 0 {name=l163 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l170 lab=switch_drive}
 C {lab_pin.sym} 1580 300 0 0 {name=l171 lab=share_gate}
 C {lab_pin.sym} 1620 330 0 0 {name=l172 lab=boost_bottom}
@@ -73,33 +73,33 @@ C {lab_pin.sym} 2020 330 0 0 {name=l186 lab=VSS}
 C {lab_pin.sym} 2020 300 0 0 {name=l187 lab=VSS}
 T {boost_bottom driver, supplied from VREFP. It follows share_buf through one more inverter,
 so that the start device has pulled switch_drive down before boost_bottom rises.} 800 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=M17 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l190 lab=VREFP}
 C {lab_pin.sym} 780 500 0 0 {name=l191 lab=share_late_n}
 C {lab_pin.sym} 820 530 0 0 {name=l192 lab=boost_bottom}
 C {lab_pin.sym} 820 500 0 0 {name=l193 lab=VREFP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l200 lab=boost_bottom}
 C {lab_pin.sym} 980 500 0 0 {name=l201 lab=share_late_n}
 C {lab_pin.sym} 1020 530 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 1020 500 0 0 {name=l203 lab=VSS}
 T {Share buffers} 1200 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 1180 500 0 0 {name=l211 lab=SHARE}
 C {lab_pin.sym} 1220 530 0 0 {name=l212 lab=share_n}
 C {lab_pin.sym} 1220 500 0 0 {name=l213 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 0 {name=l220 lab=share_n}
 C {lab_pin.sym} 1380 500 0 0 {name=l221 lab=SHARE}
 C {lab_pin.sym} 1420 530 0 0 {name=l222 lab=VSS}
 C {lab_pin.sym} 1420 500 0 0 {name=l223 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=M21 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 0 {name=l230 lab=VDD}
 C {lab_pin.sym} 1580 500 0 0 {name=l231 lab=share_n}
 C {lab_pin.sym} 1620 530 0 0 {name=l232 lab=share_buf}
 C {lab_pin.sym} 1620 500 0 0 {name=l233 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 0 {name=l240 lab=share_buf}
 C {lab_pin.sym} 1780 500 0 0 {name=l241 lab=share_n}
 C {lab_pin.sym} 1820 530 0 0 {name=l242 lab=VSS}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 320 570 0 0 {name=l25 lab=VREFP}
 C {lab_pin.sym} 280 600 0 0 {name=l26 lab=RST_B}
 C {lab_pin.sym} 320 630 0 0 {name=l27 lab=INTN}
 C {lab_pin.sym} 320 600 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 0 {name=l250 lab=VDD}
 C {lab_pin.sym} 1980 500 0 0 {name=l251 lab=share_buf}
 C {lab_pin.sym} 2020 530 0 0 {name=l252 lab=share_late_n}
 C {lab_pin.sym} 2020 500 0 0 {name=l253 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=M24 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 0 {name=l260 lab=share_late_n}
 C {lab_pin.sym} 2180 500 0 0 {name=l261 lab=share_buf}
 C {lab_pin.sym} 2220 530 0 0 {name=l262 lab=VSS}
