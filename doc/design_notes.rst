@@ -435,6 +435,59 @@ the share gate charges from boost_top only as boost_bottom rises. This is not co
 been checked against the share in the conversion deck, so the deck is not yet used by the model,
 which keeps the design ratio. A share this weak would fit the dead zone of design review R20.
 
+Share booster too weak in the drawn core
+----------------------------------------
+
+The weak share of the share deck comes from the drawn booster, not from the deck. Before SHARE
+boost_top sits at VDD (1.2 V at tt, 1.08 V at ss_cold), and the schematic core in the same deck
+(``--schematic``) reads a share ratio of 0.201 at tt and 0.180 at ss_cold with the share gate at
+1.81 and 1.74 V. The extracted core read 0.042 and -0.0002. In the layout every booster net runs
+out to its spine beside the rows and carries 18 to 36 fF of wiring, which the schematic's sizes
+had not allowed for. The 80 fF boost capacitor then shared its charge with about 50 fF on
+share_gate and 20 fF on boost_top, and the 0.5 um devices that drive share_n, switch_drive and
+share_late_n pulled switch_drive down about 0.4 ns later than in the schematic at tt. At ss_cold
+the share gate reached 1.24 V only 1.7 ns after SHARE and peaked at 1.44 V, where the switches see about 0.5 V over the 0.9 V plates and hardly
+conduct. boost_top dipped to 0.97 V at tt when M12 finally opened, which is the charge sharing
+and not a leak through M11.
+
+The booster is now sized for the drawn wiring:
+
+============================  ==============  ==============
+Device                        Before          Now
+============================  ==============  ==============
+C3 (boost capacitor)          7.3 x 7.3 um    20 x 20 um
+M17 (boost_bottom driver)     2 um            8 um, 4 fingers
+M12 (share gate switch)       2 um            4 um, 2 fingers
+M14, M15 (start devices)      0.5 um          2 um
+M19, M20 (share_n)            1 um, 0.5 um    2 um, 2 um
+M21, M22 (share_buf)          2 um, 1 um      4 um, 2 um
+M23, M24 (share_late_n)       1 um, 0.5 um    2 um, 4 um
+M18 (boost_bottom reset)      1 um            2 um
+M1, M3 (share switches)       4 um, 2 fingers 8 um, 4 fingers
+============================  ==============  ==============
+
+The wider switches halve their resistance, because the share gate still needs about 0.7 ns
+after SHARE at ss_cold. The upper integrator row keeps its width of 36.43 um (1.93 um of NWell
+spacing between its wells), so the comparator rows and spines do not move. The share
+deck on the extracted core now reads:
+
+=========  ===========  =================  ====================
+Corner     Share ratio  Share gate (peak)  Settled at end of P20
+=========  ===========  =================  ====================
+tt         0.197        1.91 V (1.94 V)    100 %
+ss_hot     0.183        1.82 V (1.84 V)    100 %
+ss_cold    0.183        1.82 V (1.84 V)    100 %
+ff_hot     0.215        2.00 V (2.03 V)    100 %
+=========  ===========  =================  ====================
+
+The share gate passes VDD + 0.6 V 0.68 ns after SHARE crosses VDD/2 at the core at ss_cold and
+ss_hot, 0.48 ns at tt and 0.36 ns at ff_hot. The settled fraction compares the end of P20 with a
+20 ns share (scratch copies of the share deck). The ratio reads low at the slow corners because
+the deck holds the plates at 1.35 pF while C_INT takes the corner's MIM value. At ff_hot the share
+gate stays at most 1.13 V above the plates, inside the 1.32 V of the thin switches, and M12 and
+M15 see at most 1.20 V. M11 sees VDD from gate to boost_top while it precharges, as before. The
+core's relative gain reads 3.96 to 4.05 at tt, ss_cold and ff_hot (core configuration).
+
 Power over the limit with the routed logic
 ------------------------------------------
 

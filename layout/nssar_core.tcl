@@ -219,7 +219,7 @@ set devices {
 # pairs of the latch meet on the axis too, so that their cross wiring stays short.
 set rows {
     {integrator_n {PTAP M1 gap 1.49 M10 START M25 SHAREN BUFN gap 1.5 M16 gap 1.5 M3/f PTAP}}
-    {integrator_p {{well VDD NTAP M5 M9 M13 SHAREP M21} gap 1.98 {well boost_top NTAPB M11 M12} gap 1.98
+    {integrator_p {{well VDD NTAP M5 M9 M13 SHAREP M21} gap 1.99 {well boost_top NTAPB M11 M12} gap 1.98
                    {well VREFP NTAPR M17} gap 1.98 {well VDD M6/f NTAP}}}
     {input_lower  {PTAP DUMMY B2 B1 DUMMY MEB DUMMY/f B2/f B1/f DUMMY/f PTAP}}
     {input_upper  {PTAP DUMMY B1 B2 A1 MEA A2/f B1/f B2/f DUMMY/f PTAP}}

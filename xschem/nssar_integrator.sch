@@ -16,7 +16,8 @@ C {lab_pin.sym} 200 30 0 0 {name=l4 lab=VSS}
 T {Share switches: NMOS on a boosted gate. A PMOS with its gate at VDD conducts while the top plate
 sits at 1.345 V at 1.08 V, which would leak the residue into C_INT. With the gate at VREFP + VDD the
 NMOS sees VDD from gate to channel. Series C of DAC and C_INT is 1.07 pF, so three time constants
-in P20 less the logic delay need R under 800 ohm at ss_cold. DAC side on the drain (inner strips).} 0 140 0 0 0.2 0.2 {}
+in P20 less the logic delay need R under 800 ohm at ss_cold. DAC side on the drain (inner strips).
+8 um, because the extracted booster lifts the gate only about 0.85 ns into P20 at ss_cold.} 0 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l100 lab=DACP}
 C {lab_pin.sym} 80 300 0 0 {name=l101 lab=share_gate}
@@ -28,7 +29,8 @@ C {lab_pin.sym} 280 300 0 0 {name=l111 lab=share_gate}
 C {lab_pin.sym} 320 330 0 0 {name=l112 lab=INTN}
 C {lab_pin.sym} 320 300 0 0 {name=l113 lab=VSS}
 T {Share booster: boost_top is charged to VDD while SHARE is low, then lifted by VREFP.
-80 fF is ten times the switches' gate load. The start device pulls switch_drive down before boost_bottom rises.} 500 140 0 0 0.2 0.2 {}
+The drawn share_gate carries about 60 fF with its wiring and boost_top about 30 fF, so C3 is about 600 fF
+to keep the gate at VDD + 0.6 V or more at 1.08 V. The start device pulls switch_drive down before boost_bottom rises.} 500 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l120 lab=boost_top}
 C {lab_pin.sym} 600 330 0 0 {name=l121 lab=boost_bottom}
@@ -72,7 +74,8 @@ C {lab_pin.sym} 1980 300 0 0 {name=l185 lab=share_n}
 C {lab_pin.sym} 2020 330 0 0 {name=l186 lab=VSS}
 C {lab_pin.sym} 2020 300 0 0 {name=l187 lab=VSS}
 T {boost_bottom driver, supplied from VREFP. It follows share_buf through one more inverter,
-so that the start device has pulled switch_drive down before boost_bottom rises.} 800 420 0 0 0.2 0.2 {}
+so that the start device has pulled switch_drive down before boost_bottom rises.
+M17 has only VREFP of gate drive and lifts C3 with the gate load in series, so it is 8 um.} 800 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=M17 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l190 lab=VREFP}
 C {lab_pin.sym} 780 500 0 0 {name=l191 lab=share_late_n}
@@ -83,7 +86,7 @@ C {lab_pin.sym} 1020 470 0 0 {name=l200 lab=boost_bottom}
 C {lab_pin.sym} 980 500 0 0 {name=l201 lab=share_late_n}
 C {lab_pin.sym} 1020 530 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 1020 500 0 0 {name=l203 lab=VSS}
-T {Share buffers} 1200 420 0 0 0.2 0.2 {}
+T {Share buffers, sized for about 35 fF of wiring on each of share_n, share_buf and share_late_n} 1200 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l210 lab=VDD}
 C {lab_pin.sym} 1180 500 0 0 {name=l211 lab=SHARE}
