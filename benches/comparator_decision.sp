@@ -1,13 +1,12 @@
 * nssar_core comparator decision time at 1 mV either side of its offset and at 10 mV, and the converter's clock path
 
 * dac_offset is the DAC-input offset from comparator_gain (mean of its two balance points). The trial sits
-* 1 mV below it (side = -1, OUT rises) or above it (side = 1, OUT falls), and OUT starts at the other level.
+* 1 mV below it (OUT rises) or above it (OUT falls), and OUT starts at the other level.
 * A last rising trial at large_overdrive gives the slope of the decision time against the log of the input.
 .param dac_offset=0
 .param overdrive=1m
 .param large_overdrive=10m
-.param side=-1
-.param out_start=0
+.option noopiter
 
 * drawn core, with C_INT inside; share and integrator preset held off
 * The core comes first so that it draws the same mismatch as in comparator_gain.
@@ -42,9 +41,9 @@ Cfanclki clki 0 2.9f
 Cfanphase phase 0 21.6f
 Cfanphasen phase_n 0 28f
 
-* DAC top plates and integrator plates, as in comparator_gain
-Vdacp dacp_src 0 {vref + (dac_offset + side*overdrive)/2}
-Vdacn dacn_src 0 {vref - (dac_offset + side*overdrive)/2}
+* DAC top plates and integrator plates, as in comparator_gain, the DAC input set from the control section
+Vdacp dacp_src 0 {vref}
+Vdacn dacn_src 0 {vref}
 Rdacp dacp_src dacp 2k
 Rdacn dacn_src dacn 2k
 Cdacp dacp 0 1.35p
@@ -58,9 +57,16 @@ Rintn intn_src intn 2k
 .include $ROOT/benches/cmp_load.inc
 
 * OUT starts at the level that the decision leaves
-.ic v(out)={out_start}
+* A source set from the control section holds it there through the operating point and lets go 1 ns before
+* CLKC rises. Unlike .ic, it changes without a reload of the netlist, which cost about 0.9 s of CPU a run.
+Vout_start out_start 0 0
+Vout_hold out_hold 0 pwl(0 1 0.1n 1 0.15n 0)
+Bout_start out 0 i=0.1*v(out_hold)*(v(out) - v(out_start))
 
 .csparam supply = {vdd}
+.csparam vref = {vref}
+.csparam dac_offset = {dac_offset}
+.csparam overdrive = {overdrive}
 .csparam large_overdrive = {large_overdrive}
 
 .control
@@ -74,6 +80,10 @@ let clock_path = 0
 * below the offset, OUT rises
 * Each run stops as OUT crosses half the supply. The integration ends as the latch starts to regenerate,
 * taken where its common mode has fallen 10% below VDD.
+let dac_p = vref + (dac_offset - overdrive)/2
+let dac_n = vref - (dac_offset - overdrive)/2
+alter @vdacp[dc] = $&dac_p
+alter @vdacn[dc] = $&dac_n
 stop when v(out) > $&half
 tran 20p 4n
 meas tran clock_delay trig v(clk) val=$&half rise=1 targ v(clkc) val=$&half rise=1
@@ -87,9 +97,11 @@ let clock_path = clock_delay
 destroy all
 
 * above the offset, OUT falls
-alterparam side = 1
-alterparam out_start = $&supply
-reset
+let dac_p = vref + (dac_offset + overdrive)/2
+let dac_n = vref - (dac_offset + overdrive)/2
+alter @vdacp[dc] = $&dac_p
+alter @vdacn[dc] = $&dac_n
+alter @vout_start[dc] = $&supply
 delete all
 stop when v(out) < $&half
 tran 20p 4n
@@ -98,10 +110,11 @@ let fall_time = fall_delay
 destroy all
 
 * far below the offset, OUT rises, well before the 1 mV decisions
-alterparam side = -1
-alterparam out_start = 0
-alterparam overdrive = $&large_overdrive
-reset
+let dac_p = vref + (dac_offset - large_overdrive)/2
+let dac_n = vref - (dac_offset - large_overdrive)/2
+alter @vdacp[dc] = $&dac_p
+alter @vdacn[dc] = $&dac_n
+alter @vout_start[dc] = 0
 delete all
 stop when v(out) > $&half
 tran 20p 4n

@@ -24,11 +24,15 @@
 .param e17 = {e1 + 16*edge}
 .param e18 = {e1 + 17*edge}
 .param e19 = {e1 + 18*edge}
-.param tstop = {e19 + edge}
+.param e_charge = {e19 + edge}
+.param tstop = {e_charge + edge}
+.param step_charge = 20f
 .option noopiter
 .csparam edge = {edge}
 .csparam tstop = {tstop}
 .csparam e1_time = {e1}
+.csparam e_charge = {e_charge}
+.csparam step_charge = {step_charge}
 
 * drawn core in reset on the top plate, as its load: comparator input and share switch
 * It comes first so that it draws the same mismatch as in the comparator decks, and the array draws its own after it.
@@ -101,6 +105,11 @@ Xdac top bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 Cshare top 0 5.4f
 Cwtop top 0 8f
 
+* known charge onto the floating top plate after the last swap, for its whole capacitance
+* The top plate settles within 0.1 % only about 1 ns after the charge (it read 1.2 % low at 0.45 ns).
+Icharge 0 top pwl(0 0 {e_charge} 0 {e_charge + te} {step_charge/(0.2n + te)} {e_charge + 0.2n + te}
++ {step_charge/(0.2n + te)} {e_charge + 0.2n + 2*te} 0)
+
 .control
 save top bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 tran 0.1n $&tstop
@@ -159,6 +168,11 @@ while k < 9
 end
 let weight = 256*share/alpha
 meas tran top_released find v(top) at=$&e1_time
+let t_before = e_charge - 50p
+let t_after = tstop - 50p
+meas tran x find v(top) at=$&t_before
+meas tran y find v(top) at=$&t_after
+let top_capacitance_f = step_charge/(y - x)
 
 shell sh $ROOT/benches/cpu_time.sh
 let weight_b8 = weight[8]
@@ -171,7 +185,7 @@ let weight_b2 = weight[2]
 let weight_b1 = weight[1]
 let weight_b0 = weight[0]
 print weight_b8 weight_b7 weight_b6 weight_b5 weight_b4 weight_b3 weight_b2 weight_b1 weight_b0
-print alpha top_released
+print alpha top_released top_capacitance_f
 .endc
 
 .end

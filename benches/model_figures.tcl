@@ -195,12 +195,15 @@ proc block_figures {} {
     set cpu [expr {$cpu + [figure $weights cpu_time_s 1 weights]}]
 
     # Sharing
-    # C_INT is four times the top-plate capacitance of the design (C_DAC 1.318 pF, C_INT 5.37 pF, both MIM, so
-    # their ratio holds at every corner). The measured alpha gives the top plate's own parasitic.
-    set top_capacitance [expr {1.318e-12/$alpha}]
+    # The weights deck reads the top plate's whole capacitance from a known charge after its swaps, and the share
+    # deck puts that on both plates of the extracted core. Its ratio and C_INT are then those of the converter at
+    # this corner, since the array and C_INT take the corner's MIM value together.
+    set top_capacitance [figure $weights top_capacitance_f 1 weights]
+    set share [run_deck share share.sp [dict create top_capacitance [format %.6e $top_capacitance]] {}]
     dict set result array_capacitance_f $top_capacitance
-    dict set result integrator_capacitance_f 5.37e-12
-    dict set result share_ratio [expr {$top_capacitance/($top_capacitance + 5.37e-12)}]
+    dict set result integrator_capacitance_f [figure $share integrator_capacitance_f 1 share]
+    dict set result share_ratio [figure $share share_ratio 1 share]
+    set cpu [expr {$cpu + [figure $share cpu_time_s 1 share]}]
 
     dict set result cpu_time_s $cpu
     return $result

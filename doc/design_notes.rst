@@ -407,6 +407,33 @@ before on a machine with a load near 5. The decision deck went from about 4.3 to
 The Icarus run of the model takes 4.8 s on its own (4,128 conversions of the gate-level logic),
 so a sample at 15 s leaves about 9 s for every deck. The item stays open.
 
+The plan now allows 15 s a sample. Attempts on the same four ss_cold samples as above (scratch
+copies of sample 1's decks run one after the other, and ``signoff sim -j 2 ... model --corner
+ss_cold --samples 4`` before and after):
+
+- The decision deck no longer reloads the netlist between its three runs. The DAC inputs are set
+  by ``alter`` as in the gain search, and OUT's starting level, which needed ``.ic`` and so a
+  reload, is held by a source set from the control section and let go 1 ns before CLKC rises.
+  With ``noopiter`` an operating point takes about 207 Newton iterations against 308. Each
+  reload had cost 0.9 s. The deck went from 6.7 to 5.1 s in sample 1. The decision times moved by
+  at most 0.1 ps (1.4310 and 1.3506 ns before, 1.4309 and 1.3507 ns after), and the integration
+  time and clock path are the same to the printed digits.
+- A 50 ps step in place of 20 ps in the decision deck cut it to 3.5 s but moved the decision
+  times by up to 28 ps and the clock path by 20 ps, so the step stays.
+- In the weights deck a step of 0.25 or 0.5 ns in place of 0.1 ns took the same CPU (the swaps set
+  the steps, 451 time points and 1,764 iterations) and moved alpha by 0.05 %. Swaps 0.5 or
+  0.7 ns apart gave weights off by far more than 0.1 % (0.7 ns read 206 for bit 8), because the
+  plates are still moving. The weights deck keeps its 0.1 ns and 1 ns.
+- The Icarus run takes 3.7 s of the sample. A time precision of 100 fs took the same time, and
+  computing the input only while the arrays track or preset saved about 0.3 s with the same
+  codes, which was not kept.
+
+The share deck now runs in every sample (below), about 2 s, so the sample still takes about 22 to
+25 s on a quiet machine. The gain search spends about 10 of its 15 comparisons on the first
+balance point in the worst samples: the latch estimate crosses zero about 2 mV away from where
+the decision flips (output-stage mismatch), and the search learns that offset only after its
+first balance point. The item stays open.
+
 Clock path scaled from tt
 -------------------------
 
@@ -487,6 +514,33 @@ the deck holds the plates at 1.35 pF while C_INT takes the corner's MIM value. A
 gate stays at most 1.13 V above the plates, inside the 1.32 V of the thin switches, and M12 and
 M15 see at most 1.20 V. M11 sees VDD from gate to boost_top while it precharges, as before. The
 core's relative gain reads 3.96 to 4.05 at tt, ss_cold and ff_hot (core configuration).
+
+Model took the share ratio from design values
+---------------------------------------------
+
+The model set SHARE_RATIO from C_DAC = 1.318 pF over alpha against C_INT = 5.37 pF, 0.2013 in
+every sample, and the share deck read 0.183 at the slow corners because it held the plates at
+1.35 pF while C_INT took the corner's MIM value. The weights deck now puts a known 20 fC on the
+floating top plate after its last swap and reads the plate's whole capacitance (1.356 pF at tt,
+1.476 to 1.478 pF over four ss_cold samples), and the model bench passes that to the share deck as
+its plate load. SHARE_RATIO and C_INT come from the share deck and the array capacitance from the
+weights deck, so the three agree. The charge step leaves the weights exactly as before.
+
+==============  ===========  ==========  ================  ==================
+Run             Share ratio  C_INT       SNDR (measured)   SNDR (design 0.2013)
+==============  ===========  ==========  ================  ==================
+tt              0.1981       5.488 pF    67.25 dB
+ss_cold         0.1970       6.016 pF    67.92 dB          68.52 dB
+ss_cold, 1      0.1969       6.020 pF    67.02 dB          67.07 dB
+ss_cold, 2      0.1974       6.010 pF    64.48 dB          64.55 dB
+ss_cold, 3      0.1969       6.022 pF    66.58 dB          66.84 dB
+ss_cold, 4      0.1972       6.014 pF    66.64 dB          66.60 dB
+==============  ===========  ==========  ================  ==================
+
+These are ``signoff sim`` runs of the model bench (extracted core, schematic DAC), and the last
+column is the run before the change on the same samples. The plate capacitance that the share deck
+itself measures agrees with the weights deck's within 0.02 %. The settled top plate needs about
+1 ns after the charge: 0.45 ns after it, it read 1.2 % low.
 
 Power over the limit with the routed logic
 ------------------------------------------
