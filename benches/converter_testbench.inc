@@ -40,8 +40,6 @@ XL0 l0 d0 vdd 0 sg13g2_inv_1
 XLV lv dvalid vdd 0 sg13g2_inv_1
 
 * solver
-* Trapezoidal integration at the default reltol, with KLU. With gear the drawn core's run stopped with "timestep
-* too small" at 113 ns at ss_cold, where Newton failed at every step size just after a clean decision. The
-* trapezoidal rule ran that point and all four corners through with the same codes. It stops at 666 ns at the
-* crossed corner ff, 1.08 V, 125 C, which stays listed as open (design notes).
+* Trapezoidal integration at the default reltol, with KLU, and the step held to 0.1 ns by each deck. Gear,
+* Sparse and a damped trapezoidal rule each stopped with "timestep too small" somewhere else (design notes).
 .option method=trap klu

@@ -13,9 +13,9 @@ midscale: 16 conversions at +0.25 LSB and 16 at -0.25 LSB around mid-scale
 save vdd d7 d6 d5 d4 d3 d2 d1 d0 dvalid xdut.share xdut.xanalog.intp xdut.xanalog.intn
 * XSPICE cuts trtol to 1 whenever A devices exist; ours are digital and set their own breakpoints
 set xtrtol=7
-* The step may grow to 0.4 ns between edges. At the default limit, the 0.1 ns print step, a 400 ns window
-* took 27% more timepoints and gave the same codes and integrator voltages within 1 uV.
-tran 0.4n 2170n 0 0.4n uic
+* The step is held to 0.1 ns. With 0.4 ns the trapezoidal rule took a regenerating latch or a switching
+* driver in one step of about 0.1 ns, and Newton then failed at every step size (design notes).
+tran 0.1n 2170n 0 0.1n uic
 
 * code as a number, read at each DVALID falling edge
 meas tran vddm find v(vdd) at=2150n
