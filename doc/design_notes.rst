@@ -295,6 +295,37 @@ none is shown to be free of it. The decks keep the trapezoidal rule without the 
 every deck of CI through (CI run of 09b43ac), and the crossed deck at ff, 1.08 V, 125 C stays
 listed, with its shunted run as the figures at that corner.
 
+Timestep stops traced to the step across fast edges
+---------------------------------------------------
+
+The midscale deck on the extracted core stopped with "timestep too small" at 206.6 ns at
+ss_cold and at 1,600.4 ns at ff_hot (trapezoidal rule, KLU, 0.4 ns step limit). Scratch copies
+of the generated decks, saved in full over the last few nanoseconds, showed the same picture
+at each of the four stops we saved: the last accepted step was 60 to 110 ps long and took a fast edge in one go (the
+comparator's latch finishing a near-balance decision and its output stage starting to switch at
+ss_cold, every bit driver's inner node switching together at ff_hot), and from that state
+Newton failed at every step down to 5e-22 s without naming a node. We tried the three causes
+that the review suspected:
+
+- the unit capacitors' 55 mOhm: a copy of the kit's cap_cmim without it stopped at the same
+  instant to six digits, so the 514 inner nodes play no part;
+- the single-threshold bridge on the clock and CMP: at the ss_cold stop the bridges' inputs sat
+  far from their threshold, and with 0.4 and 0.6 VDD thresholds the ff_hot deck stopped earlier,
+  at 528.7 ns, as TRACK rose while boost_bottom floated (design review R16);
+- the bootstrap's floating boost_bottom: it accounts for that TRACK-edge stop and for the
+  crossed-corner stop at 666 ns, but not for the ss_cold one.
+
+The other solvers only moved the stops. Sparse ran past 206.6 ns and stopped at 269.1 ns, one
+conversion later at the same compare and the same node voltages. Gear stopped at 925.5 ns at
+ss_cold. The trapezoidal rule damped with xmu = 0.4 and a tighter error tolerance (trtol 3) both
+passed the first two stops in 300 ns windows, at 12 % and 33 % more CPU. Holding the step to
+0.1 ns ran the whole midscale deck through at ss_cold (1,161 s of CPU) and at ff_hot (1,376 s,
+step 0.50 LSB), where the 0.4 ns limit had stopped both, for about 15 % more CPU than the
+0.4 ns limit takes per nanosecond. The converter decks now hold the step to 0.1 ns, and the
+bootstrap keeps boost_bottom driven through the TRACK edge. The error estimate of the
+trapezoidal rule does not see a regenerative edge coming, so the limit on the step is what keeps
+it from being taken whole.
+
 Reset clock late and over the supply in the drawn core
 ------------------------------------------------------
 
