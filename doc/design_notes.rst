@@ -333,6 +333,39 @@ Three attempts were recorded:
 Reaching 15 minutes needs fewer devices or fewer timepoints a period than the 32 conversions of
 the locked rows allow, so the decks keep their 60-minute time-out and the item stays open.
 
+Bit drivers with fewer devices
+------------------------------
+
+Each bit driver held 16 devices (two inverters and a NAND3 on UP, two inverters on DN, the
+pull-up and the pull-down), 144 of the 172 devices of a DAC. Three simpler forms were tried on
+the dac bench and found wanting:
+
+- One NAND2 of UP and the shared allow in every bit (72 devices a DAC) let the pull-ups
+  conduct for about 100 ps at the reset edge. PRESET reaches the array about 40 ps after UP,
+  and allow falls one gate later still. DN has fallen by then, so the top plate and every
+  undriven plate move as one node with only the wiring to ground, and a few early units lift
+  it far: the top plate reached 1.26 V in the reset against 1.11 V (top_reset_peak_v at tt).
+  Leaving bits 4 to 0 ungated (16 units) still gave 1.21 V.
+- With DN straight on every pull-down, the MSB fell fast and dragged the rising trial plate
+  to -0.25 V against -0.18 V (bit 7 at the first decision, tt).
+- A NAND2 with a narrow UP device in every bit held the pull-ups off until allow fell, but the
+  narrow device also sits in the path that resets the plate, and the MSB plate reached only
+  0.65 V at ss_cold against 0.76 V.
+
+Bits 8 to 6 now keep their drivers. Bits 5 to 0 (32 units) each have one NAND2 with a narrow,
+long device on UP (0.15/0.6 um for bit 5, 0.15/1.2 um below), so at the reset edge
+pull_up_n stays above 0.72 V until allow takes it back (the pull-ups conduct near 0.5 V), and
+DN drives their pull-downs directly. A DAC now holds 112 devices. At tt, ss_cold and ff_hot the
+dac bench reads the same weights, settling error and finger voltage as before, code gains
+within 0.1 %, top_reset_peak_v 1.09, 1.26 and 1.10 V against 1.11, 1.28 and 1.13 V, and reset_level_v
+0.885, 0.763 and 0.897 V against 0.886, 0.758 and 0.899 V. Bit 5 dips to -0.13 V at ff_hot at
+a decision edge, within the -0.18 V of bit 7. The conversion deck at tt read the same codes
+(217 and 38), integrator common mode, gap, step, peaks and stresses as the old drivers within
+1 mV and 1 ps, and took 1,317 s of CPU against 1,528 s (``signoff sim`` of the conversion bench
+on the same machine, one thread, another run beside it). At ss_cold it read level errors of 0.1 LSB,
+0.902 V, 1.58 ns, 0.039 mV, finger 0.99 V and discharge 0.65 V in 1,054 s, against 1,266 s in
+the CI run of e15a13a. The decks now hold about 630 MOSFETs.
+
 Model record not coherent
 -------------------------
 

@@ -44,30 +44,32 @@ C {sg13g2_pr/cap_cmim.sym} 1280 -400 0 0 {name=C0 model=cap_cmim w=1.8u l=1.8u m
 C {lab_pin.sym} 1280 -430 0 1 {name=l26 lab=TOP}
 C {lab_pin.sym} 1280 -370 0 1 {name=l27 lab=BP[0]}
 T {Bit drivers} 0 -160 0 0 0.3 0.3 {}
-T {UP enters the NAND3 directly, so the pull-up turns off at once, and through two inverters, so at the reset edge it} 0 -120 0 0 0.2 0.2 {}
+T {Bits 8 to 6. UP enters the NAND3 directly, so the pull-up turns off at once, and through two inverters, so at the reset edge it} 0 -120 0 0 0.2 0.2 {}
 T {turns on only after allow has fallen. The pull-downs turn on through a weak PMOS, so a falling bit moves the top plate slowly.} 0 -95 0 0 0.2 0.2 {}
-T {Pull-ups have their well on VREFP. They recharge each bit's full capacitance in the reset, about 1.1 ns once the preset is up:} 0 1290 0 0 0.2 0.2 {}
-T {the MSB plate reaches 0.76 V at ss_cold and 0.90 V at ff_hot. Pull-downs are wide enough to hold undecided plates near VREFN (dac bench).} 0 1315 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MF8P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l28 lab=VDD}
-C {lab_pin.sym} 680 0 0 0 {name=l29 lab=UP[8]}
-C {lab_pin.sym} 720 30 0 1 {name=l30 lab=up_n[8]}
-C {lab_pin.sym} 720 0 0 1 {name=l31 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MF8N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 90 0 1 {name=l32 lab=up_n[8]}
-C {lab_pin.sym} 680 120 0 0 {name=l33 lab=UP[8]}
-C {lab_pin.sym} 720 150 0 1 {name=l34 lab=VSS}
-C {lab_pin.sym} 720 120 0 1 {name=l35 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=MG8P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 270 0 1 {name=l36 lab=VDD}
-C {lab_pin.sym} 680 300 0 0 {name=l37 lab=up_n[8]}
-C {lab_pin.sym} 720 330 0 1 {name=l38 lab=up_late[8]}
-C {lab_pin.sym} 720 300 0 1 {name=l39 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 420 0 0 {name=MG8N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 390 0 1 {name=l40 lab=up_late[8]}
-C {lab_pin.sym} 680 420 0 0 {name=l41 lab=up_n[8]}
-C {lab_pin.sym} 720 450 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 720 420 0 1 {name=l43 lab=VSS}
+T {Bits 5 to 0. One NAND2 of UP and allow, with a narrow long device on UP. At the reset edge pull_up_n then falls so slowly that} 2100 -120 0 0 0.2 0.2 {}
+T {allow takes it back before the pull-up conducts. These plates hold 32 units together, so DN drives their pull-downs directly.} 2100 -95 0 0 0.2 0.2 {}
+T {Pull-ups have their well on VREFP. They recharge each bit's full capacitance in the reset, about 1.1 ns once the preset is up:} 0 1000 0 0 0.2 0.2 {}
+T {the MSB plate reaches 0.76 V at ss_cold and 0.90 V at ff_hot. Pull-downs are wide enough to hold undecided plates near VREFN (dac bench).} 0 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MF8P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} -20 -400 0 0 {name=l29 lab=UP[8]}
+C {lab_pin.sym} 20 -370 0 1 {name=l30 lab=up_n[8]}
+C {lab_pin.sym} 20 -400 0 1 {name=l31 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MF8N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -310 0 1 {name=l32 lab=up_n[8]}
+C {lab_pin.sym} -20 -280 0 0 {name=l33 lab=UP[8]}
+C {lab_pin.sym} 20 -250 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 20 -280 0 1 {name=l35 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MG8P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 180 -400 0 0 {name=l37 lab=up_n[8]}
+C {lab_pin.sym} 220 -370 0 1 {name=l38 lab=up_late[8]}
+C {lab_pin.sym} 220 -400 0 1 {name=l39 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -280 0 0 {name=MG8N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -310 0 1 {name=l40 lab=up_late[8]}
+C {lab_pin.sym} 180 -280 0 0 {name=l41 lab=up_n[8]}
+C {lab_pin.sym} 220 -250 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 220 -280 0 1 {name=l43 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MA8PA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l45 lab=up_late[8]}
@@ -98,356 +100,256 @@ C {lab_pin.sym} 20 330 0 1 {name=l64 lab=nand_up_low[8]}
 C {lab_pin.sym} -20 360 0 0 {name=l65 lab=UP[8]}
 C {lab_pin.sym} 20 390 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 20 360 0 1 {name=l67 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MC8P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l68 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l69 lab=DN[8]}
-C {lab_pin.sym} 20 630 0 1 {name=l70 lab=dn_n[8]}
-C {lab_pin.sym} 20 600 0 1 {name=l71 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MC8N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l72 lab=dn_n[8]}
-C {lab_pin.sym} -20 720 0 0 {name=l73 lab=DN[8]}
-C {lab_pin.sym} 20 750 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 20 720 0 1 {name=l75 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=ME8P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l76 lab=VDD}
-C {lab_pin.sym} 180 600 0 0 {name=l77 lab=dn_n[8]}
-C {lab_pin.sym} 220 630 0 1 {name=l78 lab=pull_down[8]}
-C {lab_pin.sym} 220 600 0 1 {name=l79 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=ME8N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 690 0 1 {name=l80 lab=pull_down[8]}
-C {lab_pin.sym} 180 720 0 0 {name=l81 lab=dn_n[8]}
-C {lab_pin.sym} 220 750 0 1 {name=l82 lab=VSS}
-C {lab_pin.sym} 220 720 0 1 {name=l83 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MU8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l84 lab=VREFP}
-C {lab_pin.sym} -20 1200 0 0 {name=l85 lab=pull_up_n[8]}
-C {lab_pin.sym} 20 1230 0 1 {name=l86 lab=BP[8]}
-C {lab_pin.sym} 20 1200 0 1 {name=l87 lab=VREFP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MD8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 1 {name=l88 lab=BP[8]}
-C {lab_pin.sym} 180 1200 0 0 {name=l89 lab=pull_down[8]}
-C {lab_pin.sym} 220 1230 0 1 {name=l90 lab=VREFN}
-C {lab_pin.sym} 220 1200 0 1 {name=l91 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MF7P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l92 lab=VDD}
-C {lab_pin.sym} 1780 0 0 0 {name=l93 lab=UP[7]}
-C {lab_pin.sym} 1820 30 0 1 {name=l94 lab=up_n[7]}
-C {lab_pin.sym} 1820 0 0 1 {name=l95 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=MF7N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 90 0 1 {name=l96 lab=up_n[7]}
-C {lab_pin.sym} 1780 120 0 0 {name=l97 lab=UP[7]}
-C {lab_pin.sym} 1820 150 0 1 {name=l98 lab=VSS}
-C {lab_pin.sym} 1820 120 0 1 {name=l99 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MG7P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l100 lab=VDD}
-C {lab_pin.sym} 1780 300 0 0 {name=l101 lab=up_n[7]}
-C {lab_pin.sym} 1820 330 0 1 {name=l102 lab=up_late[7]}
-C {lab_pin.sym} 1820 300 0 1 {name=l103 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 420 0 0 {name=MG7N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 390 0 1 {name=l104 lab=up_late[7]}
-C {lab_pin.sym} 1780 420 0 0 {name=l105 lab=up_n[7]}
-C {lab_pin.sym} 1820 450 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 1820 420 0 1 {name=l107 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MA7PA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 1 {name=l108 lab=VDD}
-C {lab_pin.sym} 1080 0 0 0 {name=l109 lab=up_late[7]}
-C {lab_pin.sym} 1120 30 0 1 {name=l110 lab=pull_up_n[7]}
-C {lab_pin.sym} 1120 0 0 1 {name=l111 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MA7PB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l112 lab=VDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l113 lab=allow}
-C {lab_pin.sym} 1320 30 0 1 {name=l114 lab=pull_up_n[7]}
-C {lab_pin.sym} 1320 0 0 1 {name=l115 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MA7PC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l116 lab=VDD}
-C {lab_pin.sym} 1480 0 0 0 {name=l117 lab=UP[7]}
-C {lab_pin.sym} 1520 30 0 1 {name=l118 lab=pull_up_n[7]}
-C {lab_pin.sym} 1520 0 0 1 {name=l119 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=MA7NA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 90 0 1 {name=l120 lab=pull_up_n[7]}
-C {lab_pin.sym} 1080 120 0 0 {name=l121 lab=up_late[7]}
-C {lab_pin.sym} 1120 150 0 1 {name=l122 lab=nand_up_mid[7]}
-C {lab_pin.sym} 1120 120 0 1 {name=l123 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 240 0 0 {name=MA7NB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 210 0 1 {name=l124 lab=nand_up_mid[7]}
-C {lab_pin.sym} 1080 240 0 0 {name=l125 lab=allow}
-C {lab_pin.sym} 1120 270 0 1 {name=l126 lab=nand_up_low[7]}
-C {lab_pin.sym} 1120 240 0 1 {name=l127 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 360 0 0 {name=MA7NC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 330 0 1 {name=l128 lab=nand_up_low[7]}
-C {lab_pin.sym} 1080 360 0 0 {name=l129 lab=UP[7]}
-C {lab_pin.sym} 1120 390 0 1 {name=l130 lab=VSS}
-C {lab_pin.sym} 1120 360 0 1 {name=l131 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MC7P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 570 0 1 {name=l132 lab=VDD}
-C {lab_pin.sym} 1080 600 0 0 {name=l133 lab=DN[7]}
-C {lab_pin.sym} 1120 630 0 1 {name=l134 lab=dn_n[7]}
-C {lab_pin.sym} 1120 600 0 1 {name=l135 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 720 0 0 {name=MC7N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 690 0 1 {name=l136 lab=dn_n[7]}
-C {lab_pin.sym} 1080 720 0 0 {name=l137 lab=DN[7]}
-C {lab_pin.sym} 1120 750 0 1 {name=l138 lab=VSS}
-C {lab_pin.sym} 1120 720 0 1 {name=l139 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 600 0 0 {name=ME7P l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 1 {name=l140 lab=VDD}
-C {lab_pin.sym} 1280 600 0 0 {name=l141 lab=dn_n[7]}
-C {lab_pin.sym} 1320 630 0 1 {name=l142 lab=pull_down[7]}
-C {lab_pin.sym} 1320 600 0 1 {name=l143 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=ME7N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 690 0 1 {name=l144 lab=pull_down[7]}
-C {lab_pin.sym} 1280 720 0 0 {name=l145 lab=dn_n[7]}
-C {lab_pin.sym} 1320 750 0 1 {name=l146 lab=VSS}
-C {lab_pin.sym} 1320 720 0 1 {name=l147 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MU7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1170 0 1 {name=l148 lab=VREFP}
-C {lab_pin.sym} 1080 1200 0 0 {name=l149 lab=pull_up_n[7]}
-C {lab_pin.sym} 1120 1230 0 1 {name=l150 lab=BP[7]}
-C {lab_pin.sym} 1120 1200 0 1 {name=l151 lab=VREFP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MD7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1170 0 1 {name=l152 lab=BP[7]}
-C {lab_pin.sym} 1280 1200 0 0 {name=l153 lab=pull_down[7]}
-C {lab_pin.sym} 1320 1230 0 1 {name=l154 lab=VREFN}
-C {lab_pin.sym} 1320 1200 0 1 {name=l155 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MF6P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 -30 0 1 {name=l156 lab=VDD}
-C {lab_pin.sym} 2880 0 0 0 {name=l157 lab=UP[6]}
-C {lab_pin.sym} 2920 30 0 1 {name=l158 lab=up_n[6]}
-C {lab_pin.sym} 2920 0 0 1 {name=l159 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 120 0 0 {name=MF6N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 90 0 1 {name=l160 lab=up_n[6]}
-C {lab_pin.sym} 2880 120 0 0 {name=l161 lab=UP[6]}
-C {lab_pin.sym} 2920 150 0 1 {name=l162 lab=VSS}
-C {lab_pin.sym} 2920 120 0 1 {name=l163 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 300 0 0 {name=MG6P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2920 270 0 1 {name=l164 lab=VDD}
-C {lab_pin.sym} 2880 300 0 0 {name=l165 lab=up_n[6]}
-C {lab_pin.sym} 2920 330 0 1 {name=l166 lab=up_late[6]}
-C {lab_pin.sym} 2920 300 0 1 {name=l167 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 420 0 0 {name=MG6N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2920 390 0 1 {name=l168 lab=up_late[6]}
-C {lab_pin.sym} 2880 420 0 0 {name=l169 lab=up_n[6]}
-C {lab_pin.sym} 2920 450 0 1 {name=l170 lab=VSS}
-C {lab_pin.sym} 2920 420 0 1 {name=l171 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MA6PA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=l172 lab=VDD}
-C {lab_pin.sym} 2180 0 0 0 {name=l173 lab=up_late[6]}
-C {lab_pin.sym} 2220 30 0 1 {name=l174 lab=pull_up_n[6]}
-C {lab_pin.sym} 2220 0 0 1 {name=l175 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MA6PB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l176 lab=VDD}
-C {lab_pin.sym} 2380 0 0 0 {name=l177 lab=allow}
-C {lab_pin.sym} 2420 30 0 1 {name=l178 lab=pull_up_n[6]}
-C {lab_pin.sym} 2420 0 0 1 {name=l179 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MA6PC l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 1 {name=l180 lab=VDD}
-C {lab_pin.sym} 2580 0 0 0 {name=l181 lab=UP[6]}
-C {lab_pin.sym} 2620 30 0 1 {name=l182 lab=pull_up_n[6]}
-C {lab_pin.sym} 2620 0 0 1 {name=l183 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=MA6NA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 90 0 1 {name=l184 lab=pull_up_n[6]}
-C {lab_pin.sym} 2180 120 0 0 {name=l185 lab=up_late[6]}
-C {lab_pin.sym} 2220 150 0 1 {name=l186 lab=nand_up_mid[6]}
-C {lab_pin.sym} 2220 120 0 1 {name=l187 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 240 0 0 {name=MA6NB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 210 0 1 {name=l188 lab=nand_up_mid[6]}
-C {lab_pin.sym} 2180 240 0 0 {name=l189 lab=allow}
-C {lab_pin.sym} 2220 270 0 1 {name=l190 lab=nand_up_low[6]}
-C {lab_pin.sym} 2220 240 0 1 {name=l191 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 360 0 0 {name=MA6NC l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 330 0 1 {name=l192 lab=nand_up_low[6]}
-C {lab_pin.sym} 2180 360 0 0 {name=l193 lab=UP[6]}
-C {lab_pin.sym} 2220 390 0 1 {name=l194 lab=VSS}
-C {lab_pin.sym} 2220 360 0 1 {name=l195 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 600 0 0 {name=MC6P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 570 0 1 {name=l196 lab=VDD}
-C {lab_pin.sym} 2180 600 0 0 {name=l197 lab=DN[6]}
-C {lab_pin.sym} 2220 630 0 1 {name=l198 lab=dn_n[6]}
-C {lab_pin.sym} 2220 600 0 1 {name=l199 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 720 0 0 {name=MC6N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 690 0 1 {name=l200 lab=dn_n[6]}
-C {lab_pin.sym} 2180 720 0 0 {name=l201 lab=DN[6]}
-C {lab_pin.sym} 2220 750 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 2220 720 0 1 {name=l203 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=ME6P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=l204 lab=VDD}
-C {lab_pin.sym} 2380 600 0 0 {name=l205 lab=dn_n[6]}
-C {lab_pin.sym} 2420 630 0 1 {name=l206 lab=pull_down[6]}
-C {lab_pin.sym} 2420 600 0 1 {name=l207 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 720 0 0 {name=ME6N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 690 0 1 {name=l208 lab=pull_down[6]}
-C {lab_pin.sym} 2380 720 0 0 {name=l209 lab=dn_n[6]}
-C {lab_pin.sym} 2420 750 0 1 {name=l210 lab=VSS}
-C {lab_pin.sym} 2420 720 0 1 {name=l211 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1200 0 0 {name=MU6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1170 0 1 {name=l212 lab=VREFP}
-C {lab_pin.sym} 2180 1200 0 0 {name=l213 lab=pull_up_n[6]}
-C {lab_pin.sym} 2220 1230 0 1 {name=l214 lab=BP[6]}
-C {lab_pin.sym} 2220 1200 0 1 {name=l215 lab=VREFP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MD6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 1 {name=l216 lab=BP[6]}
-C {lab_pin.sym} 2380 1200 0 0 {name=l217 lab=pull_down[6]}
-C {lab_pin.sym} 2420 1230 0 1 {name=l218 lab=VREFN}
-C {lab_pin.sym} 2420 1200 0 1 {name=l219 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MF5P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 -30 0 1 {name=l220 lab=VDD}
-C {lab_pin.sym} 3980 0 0 0 {name=l221 lab=UP[5]}
-C {lab_pin.sym} 4020 30 0 1 {name=l222 lab=up_n[5]}
-C {lab_pin.sym} 4020 0 0 1 {name=l223 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 120 0 0 {name=MF5N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 90 0 1 {name=l224 lab=up_n[5]}
-C {lab_pin.sym} 3980 120 0 0 {name=l225 lab=UP[5]}
-C {lab_pin.sym} 4020 150 0 1 {name=l226 lab=VSS}
-C {lab_pin.sym} 4020 120 0 1 {name=l227 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 300 0 0 {name=MG5P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 270 0 1 {name=l228 lab=VDD}
-C {lab_pin.sym} 3980 300 0 0 {name=l229 lab=up_n[5]}
-C {lab_pin.sym} 4020 330 0 1 {name=l230 lab=up_late[5]}
-C {lab_pin.sym} 4020 300 0 1 {name=l231 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 420 0 0 {name=MG5N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4020 390 0 1 {name=l232 lab=up_late[5]}
-C {lab_pin.sym} 3980 420 0 0 {name=l233 lab=up_n[5]}
-C {lab_pin.sym} 4020 450 0 1 {name=l234 lab=VSS}
-C {lab_pin.sym} 4020 420 0 1 {name=l235 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MA5PA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -30 0 1 {name=l236 lab=VDD}
-C {lab_pin.sym} 3280 0 0 0 {name=l237 lab=up_late[5]}
-C {lab_pin.sym} 3320 30 0 1 {name=l238 lab=pull_up_n[5]}
-C {lab_pin.sym} 3320 0 0 1 {name=l239 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MA5PB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -30 0 1 {name=l240 lab=VDD}
-C {lab_pin.sym} 3480 0 0 0 {name=l241 lab=allow}
-C {lab_pin.sym} 3520 30 0 1 {name=l242 lab=pull_up_n[5]}
-C {lab_pin.sym} 3520 0 0 1 {name=l243 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=MA5PC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 -30 0 1 {name=l244 lab=VDD}
-C {lab_pin.sym} 3680 0 0 0 {name=l245 lab=UP[5]}
-C {lab_pin.sym} 3720 30 0 1 {name=l246 lab=pull_up_n[5]}
-C {lab_pin.sym} 3720 0 0 1 {name=l247 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 120 0 0 {name=MA5NA l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 90 0 1 {name=l248 lab=pull_up_n[5]}
-C {lab_pin.sym} 3280 120 0 0 {name=l249 lab=up_late[5]}
-C {lab_pin.sym} 3320 150 0 1 {name=l250 lab=nand_up_mid[5]}
-C {lab_pin.sym} 3320 120 0 1 {name=l251 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 240 0 0 {name=MA5NB l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 210 0 1 {name=l252 lab=nand_up_mid[5]}
-C {lab_pin.sym} 3280 240 0 0 {name=l253 lab=allow}
-C {lab_pin.sym} 3320 270 0 1 {name=l254 lab=nand_up_low[5]}
-C {lab_pin.sym} 3320 240 0 1 {name=l255 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 360 0 0 {name=MA5NC l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 330 0 1 {name=l256 lab=nand_up_low[5]}
-C {lab_pin.sym} 3280 360 0 0 {name=l257 lab=UP[5]}
-C {lab_pin.sym} 3320 390 0 1 {name=l258 lab=VSS}
-C {lab_pin.sym} 3320 360 0 1 {name=l259 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 600 0 0 {name=MC5P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 570 0 1 {name=l260 lab=VDD}
-C {lab_pin.sym} 3280 600 0 0 {name=l261 lab=DN[5]}
-C {lab_pin.sym} 3320 630 0 1 {name=l262 lab=dn_n[5]}
-C {lab_pin.sym} 3320 600 0 1 {name=l263 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 720 0 0 {name=MC5N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 690 0 1 {name=l264 lab=dn_n[5]}
-C {lab_pin.sym} 3280 720 0 0 {name=l265 lab=DN[5]}
-C {lab_pin.sym} 3320 750 0 1 {name=l266 lab=VSS}
-C {lab_pin.sym} 3320 720 0 1 {name=l267 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 600 0 0 {name=ME5P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 570 0 1 {name=l268 lab=VDD}
-C {lab_pin.sym} 3480 600 0 0 {name=l269 lab=dn_n[5]}
-C {lab_pin.sym} 3520 630 0 1 {name=l270 lab=pull_down[5]}
-C {lab_pin.sym} 3520 600 0 1 {name=l271 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 720 0 0 {name=ME5N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 690 0 1 {name=l272 lab=pull_down[5]}
-C {lab_pin.sym} 3480 720 0 0 {name=l273 lab=dn_n[5]}
-C {lab_pin.sym} 3520 750 0 1 {name=l274 lab=VSS}
-C {lab_pin.sym} 3520 720 0 1 {name=l275 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1200 0 0 {name=MU5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 1170 0 1 {name=l276 lab=VREFP}
-C {lab_pin.sym} 3280 1200 0 0 {name=l277 lab=pull_up_n[5]}
-C {lab_pin.sym} 3320 1230 0 1 {name=l278 lab=BP[5]}
-C {lab_pin.sym} 3320 1200 0 1 {name=l279 lab=VREFP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1200 0 0 {name=MD5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 1170 0 1 {name=l280 lab=BP[5]}
-C {lab_pin.sym} 3480 1200 0 0 {name=l281 lab=pull_down[5]}
-C {lab_pin.sym} 3520 1230 0 1 {name=l282 lab=VREFN}
-C {lab_pin.sym} 3520 1200 0 1 {name=l283 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 0 0 0 {name=MFP[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5120 -30 0 1 {name=l284 lab=VDD}
-C {lab_pin.sym} 5080 0 0 0 {name=l285 lab=UP[4:0]}
-C {lab_pin.sym} 5120 30 0 1 {name=l286 lab=up_n[4:0]}
-C {lab_pin.sym} 5120 0 0 1 {name=l287 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 120 0 0 {name=MFN[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 90 0 1 {name=l288 lab=up_n[4:0]}
-C {lab_pin.sym} 5080 120 0 0 {name=l289 lab=UP[4:0]}
-C {lab_pin.sym} 5120 150 0 1 {name=l290 lab=VSS}
-C {lab_pin.sym} 5120 120 0 1 {name=l291 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 300 0 0 {name=MGP[4:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5120 270 0 1 {name=l292 lab=VDD}
-C {lab_pin.sym} 5080 300 0 0 {name=l293 lab=up_n[4:0]}
-C {lab_pin.sym} 5120 330 0 1 {name=l294 lab=up_late[4:0]}
-C {lab_pin.sym} 5120 300 0 1 {name=l295 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5100 420 0 0 {name=MGN[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5120 390 0 1 {name=l296 lab=up_late[4:0]}
-C {lab_pin.sym} 5080 420 0 0 {name=l297 lab=up_n[4:0]}
-C {lab_pin.sym} 5120 450 0 1 {name=l298 lab=VSS}
-C {lab_pin.sym} 5120 420 0 1 {name=l299 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 0 0 0 {name=MAPA[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4420 -30 0 1 {name=l300 lab=VDD}
-C {lab_pin.sym} 4380 0 0 0 {name=l301 lab=up_late[4:0]}
-C {lab_pin.sym} 4420 30 0 1 {name=l302 lab=pull_up_n[4:0]}
-C {lab_pin.sym} 4420 0 0 1 {name=l303 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=MAPB[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -30 0 1 {name=l304 lab=VDD}
-C {lab_pin.sym} 4580 0 0 0 {name=l305 lab=allow}
-C {lab_pin.sym} 4620 30 0 1 {name=l306 lab=pull_up_n[4:0]}
-C {lab_pin.sym} 4620 0 0 1 {name=l307 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 0 0 0 {name=MAPC[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4820 -30 0 1 {name=l308 lab=VDD}
-C {lab_pin.sym} 4780 0 0 0 {name=l309 lab=UP[4:0]}
-C {lab_pin.sym} 4820 30 0 1 {name=l310 lab=pull_up_n[4:0]}
-C {lab_pin.sym} 4820 0 0 1 {name=l311 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 120 0 0 {name=MANA[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 90 0 1 {name=l312 lab=pull_up_n[4:0]}
-C {lab_pin.sym} 4380 120 0 0 {name=l313 lab=up_late[4:0]}
-C {lab_pin.sym} 4420 150 0 1 {name=l314 lab=nand_up_mid[4:0]}
-C {lab_pin.sym} 4420 120 0 1 {name=l315 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 240 0 0 {name=MANB[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 210 0 1 {name=l316 lab=nand_up_mid[4:0]}
-C {lab_pin.sym} 4380 240 0 0 {name=l317 lab=allow}
-C {lab_pin.sym} 4420 270 0 1 {name=l318 lab=nand_up_low[4:0]}
-C {lab_pin.sym} 4420 240 0 1 {name=l319 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 360 0 0 {name=MANC[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 330 0 1 {name=l320 lab=nand_up_low[4:0]}
-C {lab_pin.sym} 4380 360 0 0 {name=l321 lab=UP[4:0]}
-C {lab_pin.sym} 4420 390 0 1 {name=l322 lab=VSS}
-C {lab_pin.sym} 4420 360 0 1 {name=l323 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 600 0 0 {name=MCP[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4420 570 0 1 {name=l324 lab=VDD}
-C {lab_pin.sym} 4380 600 0 0 {name=l325 lab=DN[4:0]}
-C {lab_pin.sym} 4420 630 0 1 {name=l326 lab=dn_n[4:0]}
-C {lab_pin.sym} 4420 600 0 1 {name=l327 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 720 0 0 {name=MCN[4:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 690 0 1 {name=l328 lab=dn_n[4:0]}
-C {lab_pin.sym} 4380 720 0 0 {name=l329 lab=DN[4:0]}
-C {lab_pin.sym} 4420 750 0 1 {name=l330 lab=VSS}
-C {lab_pin.sym} 4420 720 0 1 {name=l331 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 600 0 0 {name=MEP[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 570 0 1 {name=l332 lab=VDD}
-C {lab_pin.sym} 4580 600 0 0 {name=l333 lab=dn_n[4:0]}
-C {lab_pin.sym} 4620 630 0 1 {name=l334 lab=pull_down[4:0]}
-C {lab_pin.sym} 4620 600 0 1 {name=l335 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 720 0 0 {name=MEN[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 690 0 1 {name=l336 lab=pull_down[4:0]}
-C {lab_pin.sym} 4580 720 0 0 {name=l337 lab=dn_n[4:0]}
-C {lab_pin.sym} 4620 750 0 1 {name=l338 lab=VSS}
-C {lab_pin.sym} 4620 720 0 1 {name=l339 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1200 0 0 {name=MU[4:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4420 1170 0 1 {name=l340 lab=VREFP}
-C {lab_pin.sym} 4380 1200 0 0 {name=l341 lab=pull_up_n[4:0]}
-C {lab_pin.sym} 4420 1230 0 1 {name=l342 lab=BP[4:0]}
-C {lab_pin.sym} 4420 1200 0 1 {name=l343 lab=VREFP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 1200 0 0 {name=MD[4:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 1170 0 1 {name=l344 lab=BP[4:0]}
-C {lab_pin.sym} 4580 1200 0 0 {name=l345 lab=pull_down[4:0]}
-C {lab_pin.sym} 4620 1230 0 1 {name=l346 lab=VREFN}
-C {lab_pin.sym} 4620 1200 0 1 {name=l347 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MC8P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} -20 480 0 0 {name=l69 lab=DN[8]}
+C {lab_pin.sym} 20 510 0 1 {name=l70 lab=dn_n[8]}
+C {lab_pin.sym} 20 480 0 1 {name=l71 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MC8N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l72 lab=dn_n[8]}
+C {lab_pin.sym} -20 600 0 0 {name=l73 lab=DN[8]}
+C {lab_pin.sym} 20 630 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l75 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=ME8P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 450 0 1 {name=l76 lab=VDD}
+C {lab_pin.sym} 180 480 0 0 {name=l77 lab=dn_n[8]}
+C {lab_pin.sym} 220 510 0 1 {name=l78 lab=pull_down[8]}
+C {lab_pin.sym} 220 480 0 1 {name=l79 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=ME8N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l80 lab=pull_down[8]}
+C {lab_pin.sym} 180 600 0 0 {name=l81 lab=dn_n[8]}
+C {lab_pin.sym} 220 630 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 220 600 0 1 {name=l83 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MU8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l84 lab=VREFP}
+C {lab_pin.sym} -20 800 0 0 {name=l85 lab=pull_up_n[8]}
+C {lab_pin.sym} 20 830 0 1 {name=l86 lab=BP[8]}
+C {lab_pin.sym} 20 800 0 1 {name=l87 lab=VREFP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MD8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 1 {name=l88 lab=BP[8]}
+C {lab_pin.sym} 180 800 0 0 {name=l89 lab=pull_down[8]}
+C {lab_pin.sym} 220 830 0 1 {name=l90 lab=VREFN}
+C {lab_pin.sym} 220 800 0 1 {name=l91 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 0 {name=MF7P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -430 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 680 -400 0 0 {name=l93 lab=UP[7]}
+C {lab_pin.sym} 720 -370 0 1 {name=l94 lab=up_n[7]}
+C {lab_pin.sym} 720 -400 0 1 {name=l95 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -280 0 0 {name=MF7N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -310 0 1 {name=l96 lab=up_n[7]}
+C {lab_pin.sym} 680 -280 0 0 {name=l97 lab=UP[7]}
+C {lab_pin.sym} 720 -250 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 720 -280 0 1 {name=l99 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MG7P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -430 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 880 -400 0 0 {name=l101 lab=up_n[7]}
+C {lab_pin.sym} 920 -370 0 1 {name=l102 lab=up_late[7]}
+C {lab_pin.sym} 920 -400 0 1 {name=l103 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=MG7N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -310 0 1 {name=l104 lab=up_late[7]}
+C {lab_pin.sym} 880 -280 0 0 {name=l105 lab=up_n[7]}
+C {lab_pin.sym} 920 -250 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 920 -280 0 1 {name=l107 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MA7PA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 680 0 0 0 {name=l109 lab=up_late[7]}
+C {lab_pin.sym} 720 30 0 1 {name=l110 lab=pull_up_n[7]}
+C {lab_pin.sym} 720 0 0 1 {name=l111 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MA7PB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l112 lab=VDD}
+C {lab_pin.sym} 880 0 0 0 {name=l113 lab=allow}
+C {lab_pin.sym} 920 30 0 1 {name=l114 lab=pull_up_n[7]}
+C {lab_pin.sym} 920 0 0 1 {name=l115 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MA7PC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 1 {name=l116 lab=VDD}
+C {lab_pin.sym} 1080 0 0 0 {name=l117 lab=UP[7]}
+C {lab_pin.sym} 1120 30 0 1 {name=l118 lab=pull_up_n[7]}
+C {lab_pin.sym} 1120 0 0 1 {name=l119 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MA7NA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 90 0 1 {name=l120 lab=pull_up_n[7]}
+C {lab_pin.sym} 680 120 0 0 {name=l121 lab=up_late[7]}
+C {lab_pin.sym} 720 150 0 1 {name=l122 lab=nand_up_mid[7]}
+C {lab_pin.sym} 720 120 0 1 {name=l123 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 240 0 0 {name=MA7NB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 210 0 1 {name=l124 lab=nand_up_mid[7]}
+C {lab_pin.sym} 680 240 0 0 {name=l125 lab=allow}
+C {lab_pin.sym} 720 270 0 1 {name=l126 lab=nand_up_low[7]}
+C {lab_pin.sym} 720 240 0 1 {name=l127 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 360 0 0 {name=MA7NC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 330 0 1 {name=l128 lab=nand_up_low[7]}
+C {lab_pin.sym} 680 360 0 0 {name=l129 lab=UP[7]}
+C {lab_pin.sym} 720 390 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 720 360 0 1 {name=l131 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 480 0 0 {name=MC7P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 450 0 1 {name=l132 lab=VDD}
+C {lab_pin.sym} 680 480 0 0 {name=l133 lab=DN[7]}
+C {lab_pin.sym} 720 510 0 1 {name=l134 lab=dn_n[7]}
+C {lab_pin.sym} 720 480 0 1 {name=l135 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MC7N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 570 0 1 {name=l136 lab=dn_n[7]}
+C {lab_pin.sym} 680 600 0 0 {name=l137 lab=DN[7]}
+C {lab_pin.sym} 720 630 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 720 600 0 1 {name=l139 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 480 0 0 {name=ME7P l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 450 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 880 480 0 0 {name=l141 lab=dn_n[7]}
+C {lab_pin.sym} 920 510 0 1 {name=l142 lab=pull_down[7]}
+C {lab_pin.sym} 920 480 0 1 {name=l143 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=ME7N l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l144 lab=pull_down[7]}
+C {lab_pin.sym} 880 600 0 0 {name=l145 lab=dn_n[7]}
+C {lab_pin.sym} 920 630 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 920 600 0 1 {name=l147 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MU7 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l148 lab=VREFP}
+C {lab_pin.sym} 680 800 0 0 {name=l149 lab=pull_up_n[7]}
+C {lab_pin.sym} 720 830 0 1 {name=l150 lab=BP[7]}
+C {lab_pin.sym} 720 800 0 1 {name=l151 lab=VREFP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MD7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 770 0 1 {name=l152 lab=BP[7]}
+C {lab_pin.sym} 880 800 0 0 {name=l153 lab=pull_down[7]}
+C {lab_pin.sym} 920 830 0 1 {name=l154 lab=VREFN}
+C {lab_pin.sym} 920 800 0 1 {name=l155 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MF6P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -430 0 1 {name=l156 lab=VDD}
+C {lab_pin.sym} 1380 -400 0 0 {name=l157 lab=UP[6]}
+C {lab_pin.sym} 1420 -370 0 1 {name=l158 lab=up_n[6]}
+C {lab_pin.sym} 1420 -400 0 1 {name=l159 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -280 0 0 {name=MF6N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -310 0 1 {name=l160 lab=up_n[6]}
+C {lab_pin.sym} 1380 -280 0 0 {name=l161 lab=UP[6]}
+C {lab_pin.sym} 1420 -250 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 1420 -280 0 1 {name=l163 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MG6P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -430 0 1 {name=l164 lab=VDD}
+C {lab_pin.sym} 1580 -400 0 0 {name=l165 lab=up_n[6]}
+C {lab_pin.sym} 1620 -370 0 1 {name=l166 lab=up_late[6]}
+C {lab_pin.sym} 1620 -400 0 1 {name=l167 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -280 0 0 {name=MG6N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -310 0 1 {name=l168 lab=up_late[6]}
+C {lab_pin.sym} 1580 -280 0 0 {name=l169 lab=up_n[6]}
+C {lab_pin.sym} 1620 -250 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 1620 -280 0 1 {name=l171 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MA6PA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l172 lab=VDD}
+C {lab_pin.sym} 1380 0 0 0 {name=l173 lab=up_late[6]}
+C {lab_pin.sym} 1420 30 0 1 {name=l174 lab=pull_up_n[6]}
+C {lab_pin.sym} 1420 0 0 1 {name=l175 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MA6PB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l176 lab=VDD}
+C {lab_pin.sym} 1580 0 0 0 {name=l177 lab=allow}
+C {lab_pin.sym} 1620 30 0 1 {name=l178 lab=pull_up_n[6]}
+C {lab_pin.sym} 1620 0 0 1 {name=l179 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MA6PC l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l180 lab=VDD}
+C {lab_pin.sym} 1780 0 0 0 {name=l181 lab=UP[6]}
+C {lab_pin.sym} 1820 30 0 1 {name=l182 lab=pull_up_n[6]}
+C {lab_pin.sym} 1820 0 0 1 {name=l183 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=MA6NA l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 90 0 1 {name=l184 lab=pull_up_n[6]}
+C {lab_pin.sym} 1380 120 0 0 {name=l185 lab=up_late[6]}
+C {lab_pin.sym} 1420 150 0 1 {name=l186 lab=nand_up_mid[6]}
+C {lab_pin.sym} 1420 120 0 1 {name=l187 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MA6NB l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 210 0 1 {name=l188 lab=nand_up_mid[6]}
+C {lab_pin.sym} 1380 240 0 0 {name=l189 lab=allow}
+C {lab_pin.sym} 1420 270 0 1 {name=l190 lab=nand_up_low[6]}
+C {lab_pin.sym} 1420 240 0 1 {name=l191 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=MA6NC l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 330 0 1 {name=l192 lab=nand_up_low[6]}
+C {lab_pin.sym} 1380 360 0 0 {name=l193 lab=UP[6]}
+C {lab_pin.sym} 1420 390 0 1 {name=l194 lab=VSS}
+C {lab_pin.sym} 1420 360 0 1 {name=l195 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=MC6P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 450 0 1 {name=l196 lab=VDD}
+C {lab_pin.sym} 1380 480 0 0 {name=l197 lab=DN[6]}
+C {lab_pin.sym} 1420 510 0 1 {name=l198 lab=dn_n[6]}
+C {lab_pin.sym} 1420 480 0 1 {name=l199 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MC6N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l200 lab=dn_n[6]}
+C {lab_pin.sym} 1380 600 0 0 {name=l201 lab=DN[6]}
+C {lab_pin.sym} 1420 630 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 1420 600 0 1 {name=l203 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=ME6P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 450 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 1580 480 0 0 {name=l205 lab=dn_n[6]}
+C {lab_pin.sym} 1620 510 0 1 {name=l206 lab=pull_down[6]}
+C {lab_pin.sym} 1620 480 0 1 {name=l207 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=ME6N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l208 lab=pull_down[6]}
+C {lab_pin.sym} 1580 600 0 0 {name=l209 lab=dn_n[6]}
+C {lab_pin.sym} 1620 630 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 1620 600 0 1 {name=l211 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 800 0 0 {name=MU6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 1 {name=l212 lab=VREFP}
+C {lab_pin.sym} 1380 800 0 0 {name=l213 lab=pull_up_n[6]}
+C {lab_pin.sym} 1420 830 0 1 {name=l214 lab=BP[6]}
+C {lab_pin.sym} 1420 800 0 1 {name=l215 lab=VREFP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MD6 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 1 {name=l216 lab=BP[6]}
+C {lab_pin.sym} 1580 800 0 0 {name=l217 lab=pull_down[6]}
+C {lab_pin.sym} 1620 830 0 1 {name=l218 lab=VREFN}
+C {lab_pin.sym} 1620 800 0 1 {name=l219 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MA5PU l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l220 lab=VDD}
+C {lab_pin.sym} 2080 0 0 0 {name=l221 lab=UP[5]}
+C {lab_pin.sym} 2120 30 0 1 {name=l222 lab=pull_up_n[5]}
+C {lab_pin.sym} 2120 0 0 1 {name=l223 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MA5PE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 1 {name=l224 lab=VDD}
+C {lab_pin.sym} 2280 0 0 0 {name=l225 lab=allow}
+C {lab_pin.sym} 2320 30 0 1 {name=l226 lab=pull_up_n[5]}
+C {lab_pin.sym} 2320 0 0 1 {name=l227 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 120 0 0 {name=MA5NE l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 90 0 1 {name=l228 lab=pull_up_n[5]}
+C {lab_pin.sym} 2080 120 0 0 {name=l229 lab=allow}
+C {lab_pin.sym} 2120 150 0 1 {name=l230 lab=nand_up_low[5]}
+C {lab_pin.sym} 2120 120 0 1 {name=l231 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 240 0 0 {name=MA5NU l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 210 0 1 {name=l232 lab=nand_up_low[5]}
+C {lab_pin.sym} 2080 240 0 0 {name=l233 lab=UP[5]}
+C {lab_pin.sym} 2120 270 0 1 {name=l234 lab=VSS}
+C {lab_pin.sym} 2120 240 0 1 {name=l235 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MU5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l236 lab=VREFP}
+C {lab_pin.sym} 2080 800 0 0 {name=l237 lab=pull_up_n[5]}
+C {lab_pin.sym} 2120 830 0 1 {name=l238 lab=BP[5]}
+C {lab_pin.sym} 2120 800 0 1 {name=l239 lab=VREFP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=MD5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 770 0 1 {name=l240 lab=BP[5]}
+C {lab_pin.sym} 2280 800 0 0 {name=l241 lab=DN[5]}
+C {lab_pin.sym} 2320 830 0 1 {name=l242 lab=VREFN}
+C {lab_pin.sym} 2320 800 0 1 {name=l243 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MAPU[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 1 {name=l244 lab=VDD}
+C {lab_pin.sym} 2580 0 0 0 {name=l245 lab=UP[4:0]}
+C {lab_pin.sym} 2620 30 0 1 {name=l246 lab=pull_up_n[4:0]}
+C {lab_pin.sym} 2620 0 0 1 {name=l247 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MAPE[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l248 lab=VDD}
+C {lab_pin.sym} 2780 0 0 0 {name=l249 lab=allow}
+C {lab_pin.sym} 2820 30 0 1 {name=l250 lab=pull_up_n[4:0]}
+C {lab_pin.sym} 2820 0 0 1 {name=l251 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 120 0 0 {name=MANE[4:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 90 0 1 {name=l252 lab=pull_up_n[4:0]}
+C {lab_pin.sym} 2580 120 0 0 {name=l253 lab=allow}
+C {lab_pin.sym} 2620 150 0 1 {name=l254 lab=nand_up_low[4:0]}
+C {lab_pin.sym} 2620 120 0 1 {name=l255 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 240 0 0 {name=MANU[4:0] l=1.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 210 0 1 {name=l256 lab=nand_up_low[4:0]}
+C {lab_pin.sym} 2580 240 0 0 {name=l257 lab=UP[4:0]}
+C {lab_pin.sym} 2620 270 0 1 {name=l258 lab=VSS}
+C {lab_pin.sym} 2620 240 0 1 {name=l259 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 800 0 0 {name=MU[4:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 1 {name=l260 lab=VREFP}
+C {lab_pin.sym} 2580 800 0 0 {name=l261 lab=pull_up_n[4:0]}
+C {lab_pin.sym} 2620 830 0 1 {name=l262 lab=BP[4:0]}
+C {lab_pin.sym} 2620 800 0 1 {name=l263 lab=VREFP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=MD[4:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 1 {name=l264 lab=BP[4:0]}
+C {lab_pin.sym} 2780 800 0 0 {name=l265 lab=DN[4:0]}
+C {lab_pin.sym} 2820 830 0 1 {name=l266 lab=VREFN}
+C {lab_pin.sym} 2820 800 0 1 {name=l267 lab=VSS}
 T {Reset gate} 5500 -120 0 0 0.3 0.3 {}
 T {allow stays low from the PRESET edge until the preset booster is up,} 5500 -80 0 0 0.2 0.2 {}
 T {otherwise the plates would lift the floating top plate to 1.8 V.} 5500 -55 0 0 0.2 0.2 {}
