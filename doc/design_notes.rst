@@ -364,7 +364,26 @@ a decision edge, within the -0.18 V of bit 7. The conversion deck at tt read the
 1 mV and 1 ps, and took 1,317 s of CPU against 1,528 s (``signoff sim`` of the conversion bench
 on the same machine, one thread, another run beside it). At ss_cold it read level errors of 0.1 LSB,
 0.902 V, 1.58 ns, 0.039 mV, finger 0.99 V and discharge 0.65 V in 1,054 s, against 1,266 s in
-the CI run of e15a13a. The decks now hold about 630 MOSFETs.
+the CI run of e15a13a. The model at tt read 67.2 dB from the new weights. The midscale deck at
+tt stopped with "timestep too small" at 1,643 ns (909 s of CPU), while the same deck with the
+old drivers, started beside it, ran on past 1,260 s of CPU (R15 lists such stops). The decks now
+hold about 630 MOSFETs.
+
+Reset race with one-stage logic output cells
+--------------------------------------------
+
+The logic drives the plate controls and the outputs from one-stage gates and flop outputs, and
+the co-simulation wrapper stands for them with buf_1. With inv_1 behind an inverting bridge in
+their place (90 devices fewer), a 400 ns window of the conversion deck at tt took 160 s of CPU
+against 182 s, and the whole deck took 1,055 s against 1,317 s and read the same codes. But UP
+then reached the arrays earlier against PRESET, which keeps its buf_2, and the top plate rose
+to 1.72 V at two reset edges (top_peak_v, against 1.20 V), and the midscale deck at tt stopped
+with "timestep too small" at 630.5 ns. On the dac bench, PRESET delayed by 50 and 100 ps
+against UP gave a reset peak of 1.30 and 1.81 V with the old drivers and 1.10 and 1.64 V with
+the new ones, so the allow gate holds only while PRESET comes within about 40 ps of UP. Slower
+up_late inverters and longer UP devices held the peak at 1.07 V with 100 ps, but let the
+falling MSB drag the rising plate of bit 7 to -0.48 V. The wrapper keeps buf_1, and the reset
+margin stays open (dac_reset_race).
 
 Model record not coherent
 -------------------------
