@@ -366,7 +366,9 @@ on the same machine, one thread, another run beside it). At ss_cold it read leve
 0.902 V, 1.58 ns, 0.039 mV, finger 0.99 V and discharge 0.65 V in 1,054 s, against 1,266 s in
 the CI run of e15a13a. The model at tt read 67.2 dB from the new weights. The midscale deck at
 tt stopped with "timestep too small" at 1,643 ns (909 s of CPU), while the same deck with the
-old drivers, started beside it, ran on past 1,260 s of CPU (R15 lists such stops). The decks now
+old drivers, run beside it, went through and read a step of 0.75 LSB in 1,575 s, as in CI. The
+stop is of the kind that R15 lists, and midscale_step at tt cannot be read with the new drivers
+until its cause is found. The decks now
 hold about 630 MOSFETs.
 
 Reset race with one-stage logic output cells
