@@ -89,6 +89,7 @@ CROSSED_MIDSCALE := tt ss_hot ss_cold ff_hot $(CROSSED_FULL)
 CROSSED_JOBS ?= $(shell nproc)
 # The converter decks go first, then the short benches fill the lanes that are left.
 CROSSED_RUNS := $(CROSSED_FULL:%=conversion/%) $(CROSSED_MIDSCALE:%=midscale/%) \
+  $(foreach corner,tt ss_hot ss_cold ff_hot,comparator_memory/$(corner)) \
   $(foreach corner,$(CROSSED_FULL) $(CROSSED_COMPARATOR),flop_delay/$(corner)) \
   $(foreach corner,$(CROSSED_FULL) $(CROSSED_COMPARATOR),comparator_speed/$(corner) comparator_gain/$(corner)) \
   $(CROSSED_FULL:%=dac/%)
