@@ -16,6 +16,10 @@ save vdd vinp_src vinn_src vrefp_src d7 d6 d5 d4 d3 d2 d1 d0 dvalid
 + xdut.xanalog.xdacp.discharge_mid xdut.xanalog.xdacp.discharge_drive
 + xdut.xanalog.xdacn.discharge_mid xdut.xanalog.xdacn.discharge_drive
 + xdut.xanalog.xcore.xintegrator_discharge_mid
++ xdut.xanalog.xbootp.boost_bottom xdut.xanalog.xbootn.boost_bottom
+* The conversion bench replaces the two marker lines below with lines that it generates from the simulated
+* netlist: the nets of every thin-oxide device of the analog blocks, and their peak terminal-to-terminal voltage.
+* thin-oxide save lines
 * XSPICE cuts trtol to 1 whenever A devices exist; ours are digital and set their own breakpoints
 set xtrtol=7
 * The step may grow to 0.4 ns between edges. At the default limit, the 0.1 ns print step, a 400 ns window
@@ -136,6 +140,17 @@ if vds_share > discharge_vds_v
   let discharge_vds_v = vds_share
 end
 print discharge_vds_v
+
+* least voltage on the bottom plate of either input booster, start-up included
+meas tran bottom_min_p min v(xdut.xanalog.xbootp.boost_bottom)
+meas tran bottom_min_n min v(xdut.xanalog.xbootn.boost_bottom)
+let boost_bottom_min_v = bottom_min_p
+if bottom_min_n < bottom_min_p
+  let boost_bottom_min_v = bottom_min_n
+end
+print boost_bottom_min_v
+
+* thin-oxide measure lines
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

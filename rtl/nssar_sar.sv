@@ -98,6 +98,9 @@ module nssar_sar (
 
   // Falling edges of P1 to P4
   // The enable settles within the first half of P1 and P5 while CLK is high, so a NOR gate on CLK is clean too.
+  // Reset holds the state that P1 sets, so the top plates are preset and every bottom plate sits at VREFP from
+  // power-up, and the first preset after reset does not lift the top plates from 0 V. track_fall then waits for an
+  // even period, which keeps that state through the first P1.
   logic fall_clock;
   logic preset_fall;
   logic track_fall;
@@ -106,11 +109,11 @@ module nssar_sar (
 
   always_ff @(posedge fall_clock or negedge run_n)
     if (!run_n) begin
-      preset_fall <= 1'b0;
+      preset_fall <= 1'b1;
       track_fall  <= 1'b0;
     end else begin
       preset_fall <= ~track_fall;
-      track_fall  <= preset_fall;
+      track_fall  <= preset_fall & (track_fall | phase_n);
     end
 
   // Drivers released from P2 rising to P4 rising, and the share decision of P20

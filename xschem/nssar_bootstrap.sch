@@ -32,27 +32,23 @@ C {lab_pin.sym} 220 90 0 1 {name=l18 lab=track_buf}
 C {lab_pin.sym} 180 120 0 0 {name=l19 lab=track_n}
 C {lab_pin.sym} 220 150 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 220 120 0 1 {name=l21 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MRPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 380 0 0 0 {name=l23 lab=TRACK}
-C {lab_pin.sym} 420 30 0 1 {name=l24 lab=nor_mid}
-C {lab_pin.sym} 420 0 0 1 {name=l25 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MRPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 90 0 1 {name=l26 lab=nor_mid}
-C {lab_pin.sym} 380 120 0 0 {name=l27 lab=track_buf}
-C {lab_pin.sym} 420 150 0 1 {name=l28 lab=bottom_on}
-C {lab_pin.sym} 420 120 0 1 {name=l29 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=MRNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Bottom-plate hold} 400 -120 0 0 0.3 0.3 {}
+T {MBOT stays on until the boosted gate itself crosses the threshold of the thick inverter MSN/MSP, so it holds} 400 -80 0 0 0.2 0.2 {}
+T {boost_bottom while MSW hands the capacitor's charge to about 100 fF of finger gates. Released at the TRACK edge,} 400 -55 0 0 0.2 0.2 {}
+T {boost_bottom fell to -0.42 V at ss_cold (bootstrap scratch bench). MBOT is 8 um because it sinks that charge} 400 -30 0 0 0.2 0.2 {}
+T {with under 40 mV, and the weak MST spreads the hand-over over about 0.3 ns. The inverter is thick oxide because} 400 -5 0 0 0.2 0.2 {}
+T {its gate reaches VIN + VDD. MSP is minimum width to keep its charge off bottom_on as gate rises.} 400 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 120 0 0 {name=MSP l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 90 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 380 120 0 0 {name=l23 lab=gate}
+C {lab_pin.sym} 420 150 0 1 {name=l24 lab=bottom_on}
+C {lab_pin.sym} 420 120 0 1 {name=l25 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 240 0 0 {name=MSN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 210 0 1 {name=l30 lab=bottom_on}
-C {lab_pin.sym} 380 240 0 0 {name=l31 lab=TRACK}
+C {lab_pin.sym} 380 240 0 0 {name=l31 lab=gate}
 C {lab_pin.sym} 420 270 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 420 240 0 1 {name=l33 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MRNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 210 0 1 {name=l34 lab=bottom_on}
-C {lab_pin.sym} 580 240 0 0 {name=l35 lab=track_buf}
-C {lab_pin.sym} 620 270 0 1 {name=l36 lab=VSS}
-C {lab_pin.sym} 620 240 0 1 {name=l37 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MBOT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MBOT l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l38 lab=boost_bottom}
 C {lab_pin.sym} -20 480 0 0 {name=l39 lab=bottom_on}
 C {lab_pin.sym} 20 510 0 1 {name=l40 lab=VSS}
@@ -85,7 +81,7 @@ C {lab_pin.sym} 420 650 0 1 {name=l60 lab=switch_gate}
 C {lab_pin.sym} 380 680 0 0 {name=l61 lab=gate}
 C {lab_pin.sym} 420 710 0 1 {name=l62 lab=boost_bottom}
 C {lab_pin.sym} 420 680 0 1 {name=l63 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 680 0 0 {name=MST l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 680 0 0 {name=MST l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 650 0 1 {name=l64 lab=switch_gate}
 C {lab_pin.sym} 580 680 0 0 {name=l65 lab=track_buf}
 C {lab_pin.sym} 620 710 0 1 {name=l66 lab=boost_bottom}

@@ -133,8 +133,8 @@ module nssar_sar_tb;
   // Reset state
   task automatic check_reset(string where);
     check(!$isunknown(outputs), {where, ": outputs known"});
-    check({clkc, track, preset, share, intrst} === 5'b00001, {where, ": controls"});
-    check(upp === 9'h000 && upn === 9'h000 && dnp === 9'h1ff && dnn === 9'h1ff, {where, ": plates low"});
+    check({clkc, track, preset, share, intrst} === 5'b00101, {where, ": controls"});
+    check(upp === 9'h1ff && upn === 9'h1ff && dnp === 9'h000 && dnn === 9'h000, {where, ": plates high"});
     check(dout === 8'h00 && dvalid === 1'b0, {where, ": output code cleared"});
   endtask
 
@@ -148,16 +148,17 @@ module nssar_sar_tb;
     fork
       forever @(posedge clk) edges++;
     join_none
-    @(posedge preset);
+    // PRESET is already high in reset, so the first move after the release is the plates floating at P2 rising.
+    @(negedge upp[0]);
     disable fork;
-    check(edges == FIRST_P1_EDGE, $sformatf("first P1 at rising edge %0d after release", edges));
+    check(edges == FIRST_P1_EDGE + 1, $sformatf("first P2 at rising edge %0d after release", edges));
 
-    // We enter just after the first P1 falling edge
+    // We enter just after the first P2 rising edge
     for (int number = 1; number <= count; number++) begin
       code = codes[(first_code + number - 1) % codes.size()];
-      for (int h = (number == 1) ? 1 : 0; h < 40; h++) begin
+      for (int h = (number == 1) ? 2 : 0; h < 40; h++) begin
         n = h / 2 + 1;
-        if (number > 1 || h > 1) begin
+        if (number > 1 || h > 2) begin
           if (h % 2 == 0) @(posedge clk);
           else            @(negedge clk);
         end
