@@ -9,7 +9,7 @@ CELLS := nssar_bootstrap nssar_dac nssar_integrator nssar_comparator nssar_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/amidband_nssar.toml
 
-.PHONY: all netlist conversion model-test test signoff clean
+.PHONY: all netlist conversion model-test bench-test test signoff clean
 
 all: conversion
 
@@ -23,7 +23,7 @@ conversion: netlist logic layout
 	@grep '^code ' build/signoff/amidband_nssar.sim.conversion/spec/conversion/tt/run.log
 
 # what CI runs: the project's own tests, then signoff on every configuration
-test: netlist logic logic-test model model-test layout logic-flow
+test: netlist logic logic-test model model-test bench-test layout logic-flow
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -32,6 +32,10 @@ test: netlist logic logic-test model model-test layout logic-flow
 # spectrum code on synthetic sines
 model-test:
 	python3 tests/model/test_spectrum.py
+
+# thin-oxide measure lines of the conversion bench on small netlists
+bench-test:
+	tclsh tests/benches/test_thin_oxide.tcl
 
 # the core's netlist holds its two blocks
 build/xschem/nssar_core.spice: xschem/nssar_comparator.sch xschem/nssar_integrator.sch \

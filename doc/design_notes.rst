@@ -428,3 +428,66 @@ advanced: ngspice lowercases a ``.model`` line, so the co-simulation image named
 path could not be opened, and with no logic attached the run waited until its time-out. The
 signoff benches never showed it, because signoff copies the image into each run folder. The
 model runs now do the same, under a lowercase name relative to the run folder.
+
+Bootstrap bottom plate floated at the TRACK edge
+------------------------------------------------
+
+MBOT, which holds the boost capacitor's bottom plate at VSS, was driven by a NOR of TRACK and
+track_buf and turned off one gate delay after TRACK rose. The switch PMOS MSW only conducts once
+MST follows track_buf, so boost_bottom floated while MSW handed the capacitor's charge to about
+100 fF of finger gates. It fell to -0.19 and -0.23 V at tt in a 240 ns copy of the conversion
+deck, and to -0.31 to -0.42 V at every corner in a scratch bench of the bootstrap alone with 5 ps
+steps (bottom plates loaded with their array capacitance, 50 ohm source). Two attempts did not
+hold it:
+
+- A thick-oxide device on the boosted gate in the NOR's pull-down, so that bottom_on fell only
+  once the gate was up: bottom_on then floated high for a few hundred picoseconds and the
+  gates of the NOR kicked it to 1.64 V at ff_hot, and the 1 um MBOT still let boost_bottom reach
+  -0.16 to -0.22 V.
+- A static thick-oxide inverter on the boosted gate driving a 4 um MBOT: -0.05 V at ss_cold
+  and -0.10 V at ff_hot, because MBOT carries the whole hand-over current.
+
+MBOT is now 8 um on bottom_on from the thick inverter MSN/MSP, and MST is 0.5 um, which spreads
+the hand-over over about 0.3 ns. In the bench boost_bottom stays above -0.04 V at tt, ss_cold,
+ss_hot and ff_hot for inputs of 0.135 and 0.765 V, the gate still reaches VIN + 0.97 to 1.18 V,
+and the MSB plate is within 0.004 mV of the input at the sampling instant. In the 240 ns copies
+of the conversion deck the least boost_bottom is -0.024 V at ss_cold and -0.036 V at ff_hot.
+The inverter's PMOS is minimum width because its channel charge lifted bottom_on to 1.45 V at
+ff_hot when it was 4 um (0.3 um: 1.35 V).
+
+Start-up preset kicked bit 1's bottom plate
+-------------------------------------------
+
+Reset held PRESET low and every bottom plate at VREFN, so the top plates floated at 0 V until
+the first P1. That preset lifted them by 0.9 V and pushed the weakly driven bottom plate of bit 1
+to 1.64 V at tt (BPN1 at 100.9 ns, 240 ns copy of the conversion deck), about 1.5 V from the
+finger's gate. Reset now holds the state that P1 sets, PRESET high and every bottom plate at
+VREFP, so the plates rise with the supplies. The preset booster then gets no rising edge until the
+second conversion: its gate stays at 0.94 V at tt and 0.79 V at ss_cold, but the top plates
+follow the bottom plates up to 0.888 V during reset, reach at most 1.16 V while the first
+conversion tracks, and are at 0.900 V again 3 ns after the second conversion's preset, whose gate
+is boosted to 1.93 and 1.84 V. BPN1 now peaks at 1.13 V at tt and 1.09 V at ss_cold. The first
+conversion is never flagged valid.
+
+A reset value alone shifted the preset sequence
+-----------------------------------------------
+
+preset_fall and track_fall step through four states on the four falling edges of P1 to P4. With
+only preset_fall reset to 1, reset left the pair in the state that P1 sets, so P1 moved it on to
+the state of P2, and every later conversion stayed one step early: the logic testbench on a
+scratch copy saw PRESET fall at P2 falling and TRACK rise at P1 falling (2,123 failed checks).
+track_fall now loads only at the falling edges of even periods unless it is already set, which
+leaves the reset state in place at the first P1 and changes nothing after it.
+
+Thin-oxide peak above 1.32 V
+----------------------------
+
+The peak terminal-to-terminal voltage over every thin-oxide device of the analog blocks, start-up
+included, read 1.94 V at tt before these changes and 1.84 V at ss_cold and 2.00 V at ff_hot after
+them (240 ns copies of the conversion deck). Gate to bulk of the boosted NMOS switches sets it:
+the preset booster's MPIN, the bootstrap's MIN and fingers, and the share switch, whose gates sit
+at VREFP + VDD or VIN + VDD while their bulk is at VSS. Their gate-to-channel voltage is VDD.
+Without the gate-to-bulk pairs the peak is 1.29 V at ss_cold but 1.50 V at ff_hot, where gate
+outputs ring 0.1 to 0.2 V beyond the 1.32 V rail on fast edges (DAC driver gates, the core's
+SHARE inverters, track_buf, bottom_on). The conversion bench echoes both peaks with the device
+and terminals. Neither is mended yet.
