@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Icarus runs of the real-number model for the model and agreement benches
+// Icarus runs of the real-number model for the model and conversion benches
 // Each bench writes nssar_model_figures.svh (defparam lines for the figures of its corner and sample) into its run
 // folder and compiles with NSSAR_MODEL_FIGURES defined. The CLK half period of 1.5625 ns needs a precision finer
 // than 1 ps, or the sine record stops being coherent.

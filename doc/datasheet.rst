@@ -39,7 +39,8 @@ VINP, VINN  in         differential input, sampled on the bottom plates of the D
 VREFP       in         reference, 0.9 V; presets the top plates and the integrator
 VREFN       in         reference, 0 V
 CLK         in         320 MHz clock
-RST_N       in         asynchronous reset, active low; presets the integrator to VREFP
+RST_N       in         asynchronous reset, active low; presets the integrator and the top plates
+                       to VREFP
 DOUT[7:0]   out        code of the last conversion, offset binary, updated at the first rising
                        edge of CLK of a conversion (P1)
 DVALID      out        high for the first ten periods after each new code, low for the first two
@@ -85,6 +86,10 @@ P5 to P19, odd    comparator clock high, bits 7 down to 0
 P6 to P20, even   decision applied, next trial set
 P20               SHARE closed for the whole period, unless the code is 0 or 255
 ================  ===========================================================================
+
+While RST_N is low the top plates are preset to VREFP and every bottom plate is driven to VREFP,
+the state that P1 falling sets, so the arrays come up with the supplies. PRESET then stays high
+through the first P1 after the release and falls at P3 as usual.
 
 A conversion whose code is 0 or 255 does not share. The integrator is preset to VREFP instead,
 so the loop cannot lock into full-scale codes after an overload and recovers within a few
@@ -145,8 +150,8 @@ SEED                          1
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so NOISE_V is
 an estimate from ``.noise`` on the comparator held at mid-integration. The ``model`` bench sets
-every parameter per corner and mismatch sample from its own block runs, and the ``agreement``
-bench compares the model with the transistor converter.
+every parameter per corner and mismatch sample from its own block runs, and the ``conversion``
+bench compares the model with the transistor converter at each corner.
 
 SAR logic
 ---------

@@ -124,10 +124,12 @@ the project row model_sndr_typical holds 58 dB there so that a block fault shows
 run). The mismatch table above gives its spread at the slow corners. A model sample takes more
 CPU than the plan's 30 s, mostly in the comparator_gain searches (open, model_cpu).
 
-The `agreement` bench runs the transistor conversion deck at tt and the model on its own block
-figures with the same stimulus. The model's mean codes are 217.17 and 37.83 against
-217.00 and 38.00 on transistors, 0.17 LSB apart (limit 0.3 LSB). The remaining difference is
-the model's sampling and comparator noise, since the transistor transient is silent.
+The `conversion` bench runs the transistor conversion deck and, at the same corner, the model on
+its own block figures with the same stimulus, so the typical deck runs once and serves both the
+level rows and the agreement row. In the CI run of e15a13a, where a separate bench still ran the
+deck again for this, the model's mean codes were 217.17 and 37.83 against 217.00 and 38.00 on
+transistors, 0.17 LSB apart (limit 0.3 LSB). The remaining difference is the model's sampling
+and comparator noise, since the transistor transient is silent.
 
 ### SAR logic
 
@@ -158,7 +160,8 @@ Two commands do all the set-up and work from a fresh clone with the kit under `$
 | `make test` | what CI runs: the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
 Other targets: `make model` builds the model's Icarus images with its default figures, `make
-model-test` runs the spectrum code's tests on synthetic sines of known SNDR (part of `make
+model-test` runs the spectrum code's tests on synthetic sines of known SNDR and `make bench-test`
+the tests of the conversion bench's thin-oxide lines on small netlists (both part of `make
 test`), and `make logic-flow` takes the logic through the OpenROAD flow and writes the routed
 netlist that the power bench runs.
 
@@ -175,7 +178,8 @@ on the list of open items in `signoff/pending`, which CI prints. CI runs `.ci/ru
 what it needs and calls `make test`. The CI run of commit e15a13a took 3,093 s of wall time on 8 cores,
 over the 30 minutes that CI aims at. Its converter decks took 1,266 to 1,644 s of CPU each, over the
 plan's 15 minutes, and run with a 60-minute time-out. signoff starts runs in the order of the
-rows, so the agreement and overload decks wait for the 81 model samples and end the run.
+rows, so in that run the agreement and overload decks waited for the 81 model samples and ended
+the run.
 The `dac` bench (alpha, code gain, bit weights, tracking error) has no row of its own and runs
 with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
 
@@ -221,7 +225,7 @@ the loop cannot lock into alternating full-scale codes after an overload.
 | `rtl/` | the SAR logic `nssar_sar` and the real-number model `nssar_model` in SystemVerilog |
 | `logic/` | Yosys mapping to kit cells, the OpenROAD flow script with its constraints, and the netlist converter |
 | `model/` | the numpy spectrum code and the datasheet's plot script |
-| `benches/` | ngspice decks and the command benches (model, agreement, logic bench and flow) of the signoff configuration |
+| `benches/` | ngspice decks and the command benches (model, conversion, logic bench and flow) of the signoff configuration |
 | `signoff/` | the signoff configurations (converter and drawn core), the locked limits, the open items, and the crossed-corner configuration and record |
 | `tests/` | the logic's Icarus test bench, the netlist converter's and spectrum code's tests, their cases (`tests/cases/`) and planted faults |
 | `doc/` | the datasheet, design notes, the design review table and the plots |
