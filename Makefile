@@ -20,7 +20,7 @@ include logic/logic.mk
 # the typical conversion run; prints the codes it reads
 conversion: netlist logic layout
 	signoff sim $(CONFIG) conversion --corner tt
-	@grep '^code ' build/signoff/amidband_nssar.sim.conversion/spec/conversion/tt/run.log
+	@grep '^code ' build/signoff/amidband_nssar.sim.conversion/spec/conversion/tt/command.log
 
 # what CI runs: the project's own tests, then signoff on every configuration
 test: netlist logic logic-test model model-test bench-test layout logic-flow
@@ -69,7 +69,7 @@ doc/nssar_core.png: build/layout/nssar_core.gds layout/plot_core.py
 # model spectrum and NTF, and the typical +-0.7 full-scale codes of the last signoff run beside the model's
 # These need matplotlib, which make test does not.
 PLOT_BUILD := build/plot
-CONVERSION_LOG ?= build/signoff/amidband_nssar/spec/conversion/tt/run.log
+CONVERSION_LOG ?= build/signoff/amidband_nssar/spec/conversion/tt/command.log
 
 doc/model_spectrum.png: build/model/nssar_model_sine.vvp model/plots.py model/spectrum.py
 	@mkdir -p $(PLOT_BUILD)
@@ -108,7 +108,7 @@ crossed-record:
 	@{ echo "make crossed at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; echo; \
 	for run in $(CROSSED_RUNS); do \
 	  echo "== $$run"; cat build/crossed/$$run.log 2>/dev/null || echo "no run"; \
-	  grep -h -E '^(code [0-9]+ |[a-z_0-9]+ = )' build/crossed/$$run/spec/*/*/run.log 2>/dev/null; \
+	  grep -h -E '^(code [0-9]+ |[a-z_0-9]+ = )' build/crossed/$$run/spec/*/*/run.log build/crossed/$$run/spec/*/*/command.log 2>/dev/null; \
 	  echo; \
 	done; } > $(CROSSED_RECORD)
 
