@@ -104,17 +104,27 @@ module nssar_sar (
   logic fall_clock;
   logic preset_fall;
   logic track_fall;
+  logic preset_ready;
 
   sg13g2_nor2b_1 fall_gate (.Y(fall_clock), .A(clk), .B_N(slot[0] || slot[1]));
 
   always_ff @(posedge fall_clock or negedge run_n)
     if (!run_n) begin
-      preset_fall <= 1'b1;
-      track_fall  <= 1'b0;
+      preset_fall  <= 1'b1;
+      track_fall   <= 1'b0;
+      preset_ready <= 1'b0;
     end else begin
-      preset_fall <= ~track_fall;
-      track_fall  <= preset_fall & (track_fall | phase_n);
+      preset_fall  <= ~track_fall;
+      track_fall   <= preset_fall & (track_fall | phase_n);
+      preset_ready <= 1'b1;
     end
+
+  // The top-plate switch's booster charges only while PRESET is low and lifts its gate only on a rising edge.
+  // PRESET therefore drops from the release of run_n to the first P1 falling edge (2.5 periods) while the bottom
+  // plates stay driven to VREFP, so the first conversion is preset through a boosted gate.
+  logic preset_level;
+
+  assign preset_level = preset_fall & (preset_ready | ~run_n);
 
   // Drivers released from P2 rising to P4 rising, and the share decision of P20
   // A code of 0 or 255 skips the share and presets the integrator instead, because after an overload the integrator
@@ -188,7 +198,7 @@ module nssar_sar (
   assign floating = float_rise | track_fall;
   assign track    = float_rise & track_fall;
 
-  sg13g2_buf_2 preset_driver (.X(preset), .A(preset_fall));
+  sg13g2_buf_2 preset_driver (.X(preset), .A(preset_level));
 
   assign upp[0] = ~floating & preset_fall;
   assign dnp[0] = ~floating & ~preset_fall;

@@ -148,17 +148,16 @@ module nssar_sar_tb;
     fork
       forever @(posedge clk) edges++;
     join_none
-    // PRESET is already high in reset, so the first move after the release is the plates floating at P2 rising.
-    @(negedge upp[0]);
+    @(posedge preset);
     disable fork;
-    check(edges == FIRST_P1_EDGE + 1, $sformatf("first P2 at rising edge %0d after release", edges));
+    check(edges == FIRST_P1_EDGE, $sformatf("first P1 at rising edge %0d after release", edges));
 
-    // We enter just after the first P2 rising edge
+    // We enter just after the first P1 falling edge
     for (int number = 1; number <= count; number++) begin
       code = codes[(first_code + number - 1) % codes.size()];
-      for (int h = (number == 1) ? 2 : 0; h < 40; h++) begin
+      for (int h = (number == 1) ? 1 : 0; h < 40; h++) begin
         n = h / 2 + 1;
-        if (number > 1 || h > 2) begin
+        if (number > 1 || h > 1) begin
           if (h % 2 == 0) @(posedge clk);
           else            @(negedge clk);
         end
