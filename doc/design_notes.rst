@@ -462,12 +462,31 @@ Reset held PRESET low and every bottom plate at VREFN, so the top plates floated
 the first P1. That preset lifted them by 0.9 V and pushed the weakly driven bottom plate of bit 1
 to 1.64 V at tt (BPN1 at 100.9 ns, 240 ns copy of the conversion deck), about 1.5 V from the
 finger's gate. Reset now holds the state that P1 sets, PRESET high and every bottom plate at
-VREFP, so the plates rise with the supplies. The preset booster then gets no rising edge until the
-second conversion: its gate stays at 0.94 V at tt and 0.79 V at ss_cold, but the top plates
-follow the bottom plates up to 0.888 V during reset, reach at most 1.16 V while the first
-conversion tracks, and are at 0.900 V again 3 ns after the second conversion's preset, whose gate
-is boosted to 1.93 and 1.84 V. BPN1 now peaks at 1.13 V at tt and 1.09 V at ss_cold. The first
-conversion is never flagged valid.
+VREFP, so the plates rise with the supplies and the top plates follow them to 0.888 V at tt and
+ss_cold.
+
+The first attempt kept PRESET high from reset through the first P3. The preset booster lifts its
+gate only on a rising edge, so the top-plate switch stayed on an unboosted gate (0.94 V at tt,
+0.79 V at ss_cold) and could not hold the top plates once the first conversion tracked: their
+common mode fell to 0.45 V at ss_cold. That conversion is never flagged valid, but its share
+left 7 mV on the integrator and pulled its common mode to 0.860 V. At ss_cold, where the share
+switches no longer conduct near 0.9 V (see the next entry), the 7 mV stayed, and the conversion
+bench read 213 and 34 for 217.1 and 37.9, a level error of 4.1 LSB; at tt int_cm_v fell from
+0.899 to 0.859 V (signoff sim conversion at tt and ss_cold). PRESET now drops from the release of
+run_n to the first P1 falling edge (2.5 periods) while the bottom plates stay driven to VREFP, so
+the booster recharges and the first preset has its edge. In a 460 ns copy of the deck at ss_cold
+the preset gate reaches 1.83 V at the first P1, the top plates are at 0.900 V at the sampling
+instant, int_cm_v is 0.902 V and BPN1 peaks at 1.11 V.
+
+Share switches off at ss_cold
+-----------------------------
+
+In the same ss_cold run the share gate rose only to 1.37 to 1.44 V, not VREFP + VDD, and with
+the arrays and the integrator near 0.89 V the share switches had about 0.5 V of gate drive and
+did not conduct: across the second conversion's share the integrator's differential voltage
+stayed at 7.0 mV while the residue was -28 mV (240 ns copy of the deck, before the PRESET gap).
+The loop then runs as a plain SAR, which fits the mid-scale dead zone found at ss_cold. The share
+booster and its switches are in the drawn core and are not changed here.
 
 A reset value alone shifted the preset sequence
 -----------------------------------------------
