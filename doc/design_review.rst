@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it, each working concrete cases through it
 at the worst corner. The first review found R1 to R9, a second reading found C1 to C3, and the
-review of the first converter built found R10 to R14. The
+review of the first converter built found R10 to R14, and the review of the complete macro
+found R15 to R22, of which R16 and R22 are kept here so far. The
 table keeps each failing case, how serious it was, what the design does about it and the run
 that shows the fix. Severity "blocks ROW" means the case alone would fail that row of the
 specification.
@@ -160,3 +161,24 @@ specification.
        the latch's own noise is no longer divided by a preamplifier gain. Both enter with the
        quantization error and are shaped by the loop.
      - ``doc/design_review.rst``; ``comparator_gain`` and ``comparator_speed``.
+   * - R16
+     - The bootstrap turned MBOT off one NOR delay after TRACK rose, while MST and the switch
+       PMOS conducted only after track_buf rose, so boost_bottom floated as the capacitor's
+       charge went to about 100 fF of finger gates: -0.18 to -0.29 V on boost_bottom at every
+       TRACK rise and corner.
+     - erodes tracking, forward-biases junctions
+     - MBOT's gate comes from a thick-oxide inverter on the boosted gate, so MBOT holds the
+       bottom plate until the gate is up; MBOT is 8 um and MST 0.5 um (design notes,
+       "Bootstrap bottom plate floated at the TRACK edge"). boost_bottom stays above -0.04 V.
+     - boost_bottom_min_v of the conversion bench, at least -0.05 V at every corner.
+   * - R22
+     - Reset left the top plates at 0 V, and the first preset lifted them by 0.9 V, which kicked
+       bit 1's weakly driven bottom plate to 1.63 V at ss_cold, about 1.5 V from the finger's
+       gate on thin oxide.
+     - reliability at start-up
+     - Reset holds PRESET high and every bottom plate at VREFP, and PRESET drops from the
+       release to the first P1 so that the first preset is boosted (design notes, "Start-up
+       preset kicked bit 1's bottom plate"). Bit 1 now peaks at 1.11 V. The peak over every
+       thin-oxide device stays above 1.32 V, set by gate to bulk of the boosted switches
+       (design notes, "Thin-oxide peak above 1.32 V"), and is open.
+     - thin_oxide_peak_v of the conversion bench, at most 1.32 V at every corner.

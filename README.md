@@ -82,6 +82,19 @@ and the fanout buffers that the Liberty limit of 8 asks for, and the row stays o
 logic switches fewer registers on every phase (design notes, "Power over the limit with the
 routed logic").
 
+The conversion bench also prints two figures from the design review (R16, R22), on the extracted
+core inside the schematic converter. The least voltage on the bottom plate of either input
+booster over the whole run, start-up included, is -0.027 V at tt (`signoff sim` of the
+conversion bench at commit c5e2cfd) and -0.024 and -0.036 V at ss_cold and ff_hot (460 ns copies
+of the deck), against -0.19 and -0.23 V at tt before the bootstrap held its bottom plate through the
+hand-over. The peak terminal-to-terminal voltage over every thin-oxide device of the three
+analog blocks is 1.93 V at tt, 1.84 V at ss_cold and 2.01 V at ff_hot. Gate to bulk of the
+boosted NMOS switches sets it, since their gates sit at VIN + VDD or VREFP + VDD over a bulk at
+VSS. Without those pairs the peak is 1.36, 1.29 and 1.50 V, from gates in the DAC drivers and
+the core that ring beyond the rail on fast edges. The bench echoes both peaks with the device
+and its terminals, and the 1.32 V limit of the review is not met (design notes, "Thin-oxide peak
+above 1.32 V").
+
 The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
 the CLK pin misses the 1.8 ns design target at ss_cold by 0.50 to 0.60 ns. The comparator benches load
 OUT with the twelve logic inputs that read CMP and 30 fF of wire, 12 fF between the blocks and
@@ -148,7 +161,7 @@ fast. The flow takes about 170 s of CPU.
 
 What is not met yet is listed in `signoff/pending`, which CI prints: the power row (410.8 uW
 against 400 uW), the CPU time of the converter decks and of a model sample against the plan's
-budgets, and the timestep stop at the crossed corner ff, 1.08 V, 125 C.
+budgets, the timestep stop at the crossed corner ff, 1.08 V, 125 C, and the thin-oxide peak.
 
 ## Use
 
