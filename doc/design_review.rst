@@ -3,9 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it, each working concrete cases through it
 at the worst corner. The first review found R1 to R9, a second reading found C1 to C3, and the
-review of the first converter built found R10 to R14, and the review of the complete macro
-found R15 to R22, of which R16 and R22 are kept here so far. The
-table keeps each failing case, how serious it was, what the design does about it and the run
+review of the first converter built found R10 to R14. Of R15 to R22, from the review of the
+complete macro, the table holds those that the design has answered. The table keeps each failing case, how serious it was, what the design does about it and the run
 that shows the fix. Severity "blocks ROW" means the case alone would fail that row of the
 specification.
 
