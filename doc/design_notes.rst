@@ -510,3 +510,14 @@ Without the gate-to-bulk pairs the peak is 1.29 V at ss_cold but 1.50 V at ff_ho
 outputs ring 0.1 to 0.2 V beyond the 1.32 V rail on fast edges (DAC driver gates, the core's
 SHARE inverters, track_buf, bottom_on). The conversion bench echoes both peaks with the device
 and terminals. Neither is mended yet.
+
+Timestep too small at ff_hot at the end of the conversion run
+-------------------------------------------------------------
+
+With the bootstrap's new hand-over and the PRESET gap, the conversion deck at ff_hot stopped with
+"timestep too small" at 2,136.6 ns, in the compare of the thirty-third conversion, after the last
+code counted but before the deck's reference reads at 2,150 ns, so no level figure was printed
+(signoff sim of the conversion bench, circuits of c5e2cfd, 1,308 s of CPU). Up to the stop it
+read boost_bottom_min_v -0.036 V, finger_vgd_v 1.16 V, discharge_vds_v 0.88 V and a thin-oxide
+peak of 2.01 V. The same circuits ran through at tt and ss_cold, and so did a 460 ns copy at
+ff_hot. The solver settings were not changed; the stop is listed with the others of its kind.

@@ -83,17 +83,20 @@ logic switches fewer registers on every phase (design notes, "Power over the lim
 routed logic").
 
 The conversion bench also prints two figures from the design review (R16, R22), on the extracted
-core inside the schematic converter. The least voltage on the bottom plate of either input
-booster over the whole run, start-up included, is -0.027 V at tt (`signoff sim` of the
-conversion bench at commit c5e2cfd) and -0.024 and -0.036 V at ss_cold and ff_hot (460 ns copies
-of the deck), against -0.19 and -0.23 V at tt before the bootstrap held its bottom plate through the
-hand-over. The peak terminal-to-terminal voltage over every thin-oxide device of the three
-analog blocks is 1.93 V at tt, 1.84 V at ss_cold and 2.01 V at ff_hot. Gate to bulk of the
-boosted NMOS switches sets it, since their gates sit at VIN + VDD or VREFP + VDD over a bulk at
-VSS. Without those pairs the peak is 1.36, 1.29 and 1.50 V, from gates in the DAC drivers and
-the core that ring beyond the rail on fast edges. The bench echoes both peaks with the device
-and its terminals, and the 1.32 V limit of the review is not met (design notes, "Thin-oxide peak
-above 1.32 V").
+core inside the schematic converter (`signoff sim` of the conversion bench, circuits of
+c5e2cfd). The least voltage on the bottom plate of either input booster over the whole run,
+start-up included, is -0.027 V at tt and -0.024 V at ss_cold, against -0.19 and -0.23 V at tt
+before the bootstrap held its bottom plate through the hand-over. The peak terminal-to-terminal
+voltage over every thin-oxide device of the three analog blocks is 1.93 V at tt and 1.84 V at
+ss_cold. Gate to bulk of the boosted NMOS switches sets it, since their gates sit at VIN + VDD or
+VREFP + VDD over a bulk at VSS. Without those pairs the peak is 1.36 and 1.29 V, from gates in
+the DAC drivers and the core that ring beyond the rail on fast edges. The bench echoes both
+peaks with the device and its terminals, and the 1.32 V limit of the review is not met (design
+notes, "Thin-oxide peak above 1.32 V"). At ff_hot the same deck stopped with "timestep too
+small" at 2,136.6 ns, after the last counted code but before its closing reads, with -0.036 V
+and 2.01 V up to the stop (1.50 V without gate to bulk). In that run the other rows read as in
+the table above at tt and ss_cold: level errors 0.1 LSB, int_cm_v 0.899 and 0.902 V, and the
+model 0.17 LSB from the transistors.
 
 The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
 the CLK pin misses the 1.8 ns design target at ss_cold by 0.50 to 0.60 ns. The comparator benches load
