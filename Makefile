@@ -9,7 +9,7 @@ CELLS := nssar_bootstrap nssar_dac nssar_integrator nssar_comparator nssar_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/amidband_nssar.toml
 
-.PHONY: all netlist conversion model-test test signoff clean
+.PHONY: all netlist conversion model-test bench-test test signoff clean
 
 all: conversion
 
@@ -20,10 +20,10 @@ include logic/logic.mk
 # the typical conversion run; prints the codes it reads
 conversion: netlist logic layout
 	signoff sim $(CONFIG) conversion --corner tt
-	@grep '^code ' build/signoff/amidband_nssar.sim.conversion/spec/conversion/tt/run.log
+	@grep '^code ' build/signoff/amidband_nssar.sim.conversion/spec/conversion/tt/command.log
 
 # what CI runs: the project's own tests, then signoff on every configuration
-test: netlist logic logic-test model model-test layout logic-flow
+test: netlist logic logic-test model model-test bench-test layout logic-flow
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -32,6 +32,10 @@ test: netlist logic logic-test model model-test layout logic-flow
 # spectrum code on synthetic sines
 model-test:
 	python3 tests/model/test_spectrum.py
+
+# thin-oxide measure lines of the conversion bench on small netlists
+bench-test:
+	tclsh tests/benches/test_thin_oxide.tcl
 
 # the core's netlist holds its two blocks
 build/xschem/nssar_core.spice: xschem/nssar_comparator.sch xschem/nssar_integrator.sch \
@@ -65,7 +69,7 @@ doc/nssar_core.png: build/layout/nssar_core.gds layout/plot_core.py
 # model spectrum and NTF, and the typical +-0.7 full-scale codes of the last signoff run beside the model's
 # These need matplotlib, which make test does not.
 PLOT_BUILD := build/plot
-CONVERSION_LOG ?= build/signoff/amidband_nssar/spec/conversion/tt/run.log
+CONVERSION_LOG ?= build/signoff/amidband_nssar/spec/conversion/tt/command.log
 
 doc/model_spectrum.png: build/model/nssar_model_sine.vvp model/plots.py model/spectrum.py
 	@mkdir -p $(PLOT_BUILD)
@@ -105,7 +109,7 @@ crossed-record:
 	@{ echo "make crossed at commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; echo; \
 	for run in $(CROSSED_RUNS); do \
 	  echo "== $$run"; cat build/crossed/$$run.log 2>/dev/null || echo "no run"; \
-	  grep -h -E '^(code [0-9]+ |int_after_share [0-9]+ |[a-z_0-9]+ = )' build/crossed/$$run/spec/*/*/run.log 2>/dev/null; \
+	  grep -h -E '^(code [0-9]+ |int_after_share [0-9]+ |[a-z_0-9]+ = )' build/crossed/$$run/spec/*/*/run.log build/crossed/$$run/spec/*/*/command.log 2>/dev/null; \
 	  echo; \
 	done; } > $(CROSSED_RECORD)
 

@@ -673,3 +673,96 @@ advanced: ngspice lowercases a ``.model`` line, so the co-simulation image named
 path could not be opened, and with no logic attached the run waited until its time-out. The
 signoff benches never showed it, because signoff copies the image into each run folder. The
 model runs now do the same, under a lowercase name relative to the run folder.
+
+Bootstrap bottom plate floated at the TRACK edge
+------------------------------------------------
+
+MBOT, which holds the boost capacitor's bottom plate at VSS, was driven by a NOR of TRACK and
+track_buf and turned off one gate delay after TRACK rose. The switch PMOS MSW only conducts once
+MST follows track_buf, so boost_bottom floated while MSW handed the capacitor's charge to about
+100 fF of finger gates. It fell to -0.19 and -0.23 V at tt in a 240 ns copy of the conversion
+deck, and to -0.31 to -0.42 V at every corner in a scratch bench of the bootstrap alone with 5 ps
+steps (bottom plates loaded with their array capacitance, 50 ohm source). Two attempts did not
+hold it:
+
+- A thick-oxide device on the boosted gate in the NOR's pull-down, so that bottom_on fell only
+  once the gate was up: bottom_on then floated high for a few hundred picoseconds and the
+  gates of the NOR kicked it to 1.64 V at ff_hot, and the 1 um MBOT still let boost_bottom reach
+  -0.16 to -0.22 V.
+- A static thick-oxide inverter on the boosted gate driving a 4 um MBOT: -0.05 V at ss_cold
+  and -0.10 V at ff_hot, because MBOT carries the whole hand-over current.
+
+MBOT is now 8 um on bottom_on from the thick inverter MSN/MSP, and MST is 0.5 um, which spreads
+the hand-over over about 0.3 ns. In the bench boost_bottom stays above -0.04 V at tt, ss_cold,
+ss_hot and ff_hot for inputs of 0.135 and 0.765 V, the gate still reaches VIN + 0.97 to 1.18 V,
+and the MSB plate is within 0.004 mV of the input at the sampling instant. In the 240 ns copies
+of the conversion deck the least boost_bottom is -0.024 V at ss_cold and -0.036 V at ff_hot.
+The inverter's PMOS is minimum width because its channel charge lifted bottom_on to 1.45 V at
+ff_hot when it was 4 um (0.3 um: 1.35 V).
+
+Start-up preset kicked bit 1's bottom plate
+-------------------------------------------
+
+Reset held PRESET low and every bottom plate at VREFN, so the top plates floated at 0 V until
+the first P1. That preset lifted them by 0.9 V and pushed the weakly driven bottom plate of bit 1
+to 1.64 V at tt (BPN1 at 100.9 ns, 240 ns copy of the conversion deck), about 1.5 V from the
+finger's gate. Reset now holds the state that P1 sets, PRESET high and every bottom plate at
+VREFP, so the plates rise with the supplies and the top plates follow them to 0.888 V at tt and
+ss_cold.
+
+The first attempt kept PRESET high from reset through the first P3. The preset booster lifts its
+gate only on a rising edge, so the top-plate switch stayed on an unboosted gate (0.94 V at tt,
+0.79 V at ss_cold) and could not hold the top plates once the first conversion tracked: their
+common mode fell to 0.45 V at ss_cold. That conversion is never flagged valid, but its share
+left 7 mV on the integrator and pulled its common mode to 0.860 V. At ss_cold, where the share
+switches no longer conduct near 0.9 V (see the next entry), the 7 mV stayed, and the conversion
+bench read 213 and 34 for 217.1 and 37.9, a level error of 4.1 LSB; at tt int_cm_v fell from
+0.899 to 0.859 V (signoff sim conversion at tt and ss_cold). PRESET now drops from the release of
+run_n to the first P1 falling edge (2.5 periods) while the bottom plates stay driven to VREFP, so
+the booster recharges and the first preset has its edge. In a 460 ns copy of the deck at ss_cold
+the preset gate reaches 1.83 V at the first P1, the top plates are at 0.900 V at the sampling
+instant, int_cm_v is 0.902 V and BPN1 peaks at 1.11 V.
+
+Share switches off at ss_cold
+-----------------------------
+
+In the same ss_cold run the share gate rose only to 1.37 to 1.44 V, not VREFP + VDD, and with
+the arrays and the integrator near 0.89 V the share switches had about 0.5 V of gate drive and
+did not conduct: across the second conversion's share the integrator's differential voltage
+stayed at 7.0 mV while the residue was -28 mV (240 ns copy of the deck, before the PRESET gap).
+The loop then runs as a plain SAR, which fits the mid-scale dead zone found at ss_cold. The share
+booster and its switches are in the drawn core and are not changed here.
+
+A reset value alone shifted the preset sequence
+-----------------------------------------------
+
+preset_fall and track_fall step through four states on the four falling edges of P1 to P4. With
+only preset_fall reset to 1, reset left the pair in the state that P1 sets, so P1 moved it on to
+the state of P2, and every later conversion stayed one step early: the logic testbench on a
+scratch copy saw PRESET fall at P2 falling and TRACK rise at P1 falling (2,123 failed checks).
+track_fall now loads only at the falling edges of even periods unless it is already set, which
+leaves the reset state in place at the first P1 and changes nothing after it.
+
+Thin-oxide peak above 1.32 V
+----------------------------
+
+The peak terminal-to-terminal voltage over every thin-oxide device of the analog blocks, start-up
+included, read 1.94 V at tt before these changes and 1.84 V at ss_cold and 2.00 V at ff_hot after
+them (240 ns copies of the conversion deck). Gate to bulk of the boosted NMOS switches sets it:
+the preset booster's MPIN, the bootstrap's MIN and fingers, and the share switch, whose gates sit
+at VREFP + VDD or VIN + VDD while their bulk is at VSS. Their gate-to-channel voltage is VDD.
+Without the gate-to-bulk pairs the peak is 1.29 V at ss_cold but 1.50 V at ff_hot, where gate
+outputs ring 0.1 to 0.2 V beyond the 1.32 V rail on fast edges (DAC driver gates, the core's
+SHARE inverters, track_buf, bottom_on). The conversion bench echoes both peaks with the device
+and terminals. Neither is mended yet.
+
+Timestep too small at ff_hot at the end of the conversion run
+-------------------------------------------------------------
+
+With the bootstrap's new hand-over and the PRESET gap, the conversion deck at ff_hot stopped with
+"timestep too small" at 2,136.6 ns, in the compare of the thirty-third conversion, after the last
+code counted but before the deck's reference reads at 2,150 ns, so no level figure was printed
+(signoff sim of the conversion bench, circuits of c5e2cfd, 1,308 s of CPU). Up to the stop it
+read boost_bottom_min_v -0.036 V, finger_vgd_v 1.16 V, discharge_vds_v 0.88 V and a thin-oxide
+peak of 2.01 V. The same circuits ran through at tt and ss_cold, and so did a 460 ns copy at
+ff_hot. The solver settings were not changed; the stop is listed with the others of its kind.

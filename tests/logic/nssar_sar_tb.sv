@@ -133,8 +133,8 @@ module nssar_sar_tb;
   // Reset state
   task automatic check_reset(string where);
     check(!$isunknown(outputs), {where, ": outputs known"});
-    check({clkc, track, preset, share, intrst} === 5'b00001, {where, ": controls"});
-    check(upp === 9'h000 && upn === 9'h000 && dnp === 9'h1ff && dnn === 9'h1ff, {where, ": plates low"});
+    check({clkc, track, preset, share, intrst} === 5'b00101, {where, ": controls"});
+    check(upp === 9'h1ff && upn === 9'h1ff && dnp === 9'h000 && dnn === 9'h000, {where, ": plates high"});
     check(dout === 8'h00 && dvalid === 1'b0, {where, ": output code cleared"});
   endtask
 

@@ -82,6 +82,22 @@ and the fanout buffers that the Liberty limit of 8 asks for, and the row stays o
 logic switches fewer registers on every phase (design notes, "Power over the limit with the
 routed logic").
 
+The conversion bench also prints two figures from the design review (R16, R22), on the extracted
+core inside the schematic converter (`signoff sim` of the conversion bench, circuits of
+c5e2cfd). The least voltage on the bottom plate of either input booster over the whole run,
+start-up included, is -0.027 V at tt and -0.024 V at ss_cold, against -0.19 and -0.23 V at tt
+before the bootstrap held its bottom plate through the hand-over. The peak terminal-to-terminal
+voltage over every thin-oxide device of the three analog blocks is 1.93 V at tt and 1.84 V at
+ss_cold. Gate to bulk of the boosted NMOS switches sets it, since their gates sit at VIN + VDD or
+VREFP + VDD over a bulk at VSS. Without those pairs the peak is 1.36 and 1.29 V, from gates in
+the DAC drivers and the core that ring beyond the rail on fast edges. The bench echoes both
+peaks with the device and its terminals, and the 1.32 V limit of the review is not met (design
+notes, "Thin-oxide peak above 1.32 V"). At ff_hot the same deck stopped with "timestep too
+small" at 2,136.6 ns, after the last counted code but before its closing reads, with -0.036 V
+and 2.01 V up to the stop (1.50 V without gate to bulk). At tt and ss_cold the bench's other
+rows read as in the table above: level errors 0.1 LSB, int_cm_v 0.899 and 0.902 V, and the
+model within 0.17 LSB of the transistors.
+
 The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
 the CLK pin misses the 1.8 ns design target at ss_cold by 0.50 to 0.60 ns. The comparator benches load
 OUT with the twelve logic inputs that read CMP and 30 fF of wire, 12 fF between the blocks and
@@ -124,10 +140,12 @@ the project row model_sndr_typical holds 58 dB there so that a block fault shows
 run). The mismatch table above gives its spread at the slow corners. A model sample takes more
 CPU than the plan's 30 s, mostly in the comparator_gain searches (open, model_cpu).
 
-The `agreement` bench runs the transistor conversion deck at tt and the model on its own block
-figures with the same stimulus. The model's mean codes are 217.17 and 37.83 against
-217.00 and 38.00 on transistors, 0.17 LSB apart (limit 0.3 LSB). The remaining difference is
-the model's sampling and comparator noise, since the transistor transient is silent.
+The `conversion` bench runs the transistor conversion deck and, at the same corner, the model on
+its own block figures with the same stimulus, so the typical deck runs once and serves both the
+level rows and the agreement row. In the CI run of e15a13a, where a separate bench still ran the
+deck again for this, the model's mean codes were 217.17 and 37.83 against 217.00 and 38.00 on
+transistors, 0.17 LSB apart (limit 0.3 LSB). The remaining difference is the model's sampling
+and comparator noise, since the transistor transient is silent.
 
 ### SAR logic
 
@@ -146,7 +164,7 @@ fast. The flow takes about 170 s of CPU.
 
 What is not met yet is listed in `signoff/pending`, which CI prints: the power row (410.8 uW
 against 400 uW), the CPU time of the converter decks and of a model sample against the plan's
-budgets, and the timestep stop at the crossed corner ff, 1.08 V, 125 C.
+budgets, the timestep stop at the crossed corner ff, 1.08 V, 125 C, and the thin-oxide peak.
 
 ## Use
 
@@ -158,7 +176,8 @@ Two commands do all the set-up and work from a fresh clone with the kit under `$
 | `make test` | what CI runs: the project's own tests, then `signoff run` on every configuration in `signoff/` |
 
 Other targets: `make model` builds the model's Icarus images with its default figures, `make
-model-test` runs the spectrum code's tests on synthetic sines of known SNDR (part of `make
+model-test` runs the spectrum code's tests on synthetic sines of known SNDR and `make bench-test`
+the tests of the conversion bench's thin-oxide lines on small netlists (both part of `make
 test`), and `make logic-flow` takes the logic through the OpenROAD flow and writes the routed
 netlist that the power bench runs.
 
@@ -175,7 +194,8 @@ on the list of open items in `signoff/pending`, which CI prints. CI runs `.ci/ru
 what it needs and calls `make test`. The CI run of commit e15a13a took 3,093 s of wall time on 8 cores,
 over the 30 minutes that CI aims at. Its converter decks took 1,266 to 1,644 s of CPU each, over the
 plan's 15 minutes, and run with a 60-minute time-out. signoff starts runs in the order of the
-rows, so the agreement and overload decks wait for the 81 model samples and end the run.
+rows, so in that run the agreement and overload decks waited for the 81 model samples and ended
+the run.
 The `dac` bench (alpha, code gain, bit weights, tracking error) has no row of its own and runs
 with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
 
@@ -221,7 +241,7 @@ the loop cannot lock into alternating full-scale codes after an overload.
 | `rtl/` | the SAR logic `nssar_sar` and the real-number model `nssar_model` in SystemVerilog |
 | `logic/` | Yosys mapping to kit cells, the OpenROAD flow script with its constraints, and the netlist converter |
 | `model/` | the numpy spectrum code and the datasheet's plot script |
-| `benches/` | ngspice decks and the command benches (model, agreement, logic bench and flow) of the signoff configuration |
+| `benches/` | ngspice decks and the command benches (model, conversion, logic bench and flow) of the signoff configuration |
 | `signoff/` | the signoff configurations (converter and drawn core), the locked limits, the open items, and the crossed-corner configuration and record |
 | `tests/` | the logic's Icarus test bench, the netlist converter's and spectrum code's tests, their cases (`tests/cases/`) and planted faults |
 | `doc/` | the datasheet, design notes, the design review table and the plots |
