@@ -242,7 +242,7 @@ the same run simulated. Limits are the specification's.
      - routed and extracted
    * - Core area (comparator and integrator)
      -
-     - 191 × 118 um
+     - 191 × 130 um
      - layout
 
 The power row is open. With the logic as its unplaced mapped netlist the total was 371 uW, and the
@@ -269,4 +269,4 @@ Plots
 
 .. figure:: nssar_core.png
 
-   The drawn core, comparator and integrator, 191 × 118 um.
+   The drawn core, comparator and integrator, 191 × 130 um.

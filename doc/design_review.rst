@@ -3,9 +3,9 @@ Design review
 
 The plan was read by reviewers who had no part in it, each working concrete cases through it
 at the worst corner. The first review found R1 to R9, a second reading found C1 to C3, and the
-review of the first converter built found R10 to R14. Of R15 to R22, from the review of the
-complete macro, the table holds those that the design has answered. The table keeps each failing case, how serious it was, what the design does about it and the run
-that shows the fix. Severity "blocks ROW" means the case alone would fail that row of the
+review of the first converter built found R10 to R14, and the review of the complete macro
+found R15 to R22. The table keeps each failing case, how serious it was, what the design does
+about it and the run that shows the fix, or says that the case is still open. Severity "blocks ROW" means the case alone would fail that row of the
 specification.
 
 .. list-table::
@@ -160,6 +160,21 @@ specification.
        the latch's own noise is no longer divided by a preamplifier gain. Both enter with the
        quantization error and are shaped by the loop.
      - ``doc/design_review.rst``; ``comparator_gain`` and ``comparator_speed``.
+   * - R15
+     - The midscale deck on the extracted core stopped with "timestep too small" at ss_cold
+       (206.6 ns) and ff_hot (1,600 ns), another mid-scale input stopped at tt, and the crossed
+       conversion deck stopped at ff, 1.08 V, 125 C (666 ns). A damped trapezoidal rule passed
+       one stop and stopped at ss_hot instead.
+     - leaves the converter unverified near balance away from tt
+     - Each stop followed one accepted step of about 0.1 ns that took a fast edge whole (a latch
+       finishing a near-balance decision, the bit drivers switching together, the TRACK edge
+       with boost_bottom floating). The unit capacitors' series resistance and the bridges'
+       threshold were ruled out, and gear and Sparse only moved the stops (design notes,
+       "Timestep stops traced to the step across fast edges"). The converter decks hold the
+       step to 0.1 ns, and the bootstrap holds boost_bottom (R16).
+     - ``make crossed`` (``signoff/crossed/record.txt``): the midscale deck at the four locked
+       corners and the three full crossed corners, and the conversion bench at the crossed
+       corners.
    * - R16
      - The bootstrap turned MBOT off one NOR delay after TRACK rose, while MST and the switch
        PMOS conducted only after track_buf rose, so boost_bottom floated as the capacitor's
@@ -170,6 +185,54 @@ specification.
        bottom plate until the gate is up; MBOT is 8 um and MST 0.5 um (design notes,
        "Bootstrap bottom plate floated at the TRACK edge"). boost_bottom stays above -0.04 V.
      - boost_bottom_min_v of the conversion bench, at least -0.05 V at every corner.
+   * - R17
+     - After an overload the integrator is preset, so the next code carries the whole comparator
+       offset rather than a fifth of it, and DVALID flags it. With 37 mV of offset spread at the
+       DAC input, 28 of 40 samples at ss are more than 3 LSB off on that code.
+     - wrong flagged codes after an overload under mismatch
+     - Open. A model stimulus for every mismatch sample and a row over the 40 samples come with
+       the DVALID change.
+     - ``overload_mismatch`` in ``signoff/pending``.
+   * - R18
+     - Power reads 410.8 uW against 400 uW, and the cheap cuts lie in the core's P/Q
+       capacitors, its clock wiring, the two registers a bit and the 36 DAC lines.
+     - blocks power
+     - Open. The power bench's split by block comes first, then the cuts.
+     - The ``power`` row, listed in ``signoff/pending``.
+   * - R19
+     - The model's share ratio and capacitances were design values, and its clock path was tt's
+       figure scaled by the flop delay.
+     - model fidelity
+     - The model bench runs a share deck (the extracted core with the array's measured top-plate
+       load, sharing a known residue through the real SHARE drive) and takes the share ratio
+       and C_INT from it, the top-plate capacitance from a charge step in the weights deck, and
+       the clock path from the decision deck, which drives CLKC through the converter's own
+       clock path. Every model parameter now comes from a block run of the same corner.
+     - ``share``, and the ``model`` bench's printed share_ratio and clock_path_ns.
+   * - R20
+     - The mid-scale step read 0.75 LSB at tt and 1.00 LSB at ss_cold, where every code was 128
+       at +0.25 LSB and 127 at -0.25 LSB.
+     - margin on midscale_step; no shaping near mid-scale at ss_cold
+     - The share switches hardly conducted in the drawn core: the booster's 80 fF capacitor
+       shared its charge with the extracted wiring, so the share gate peaked at 1.44 V at
+       ss_cold and the share ratio read 0.0002 there and 0.042 at tt. The booster now has a
+       20 um capacitor, stronger drivers and 8 um switches (design notes, "Share booster too
+       weak in the drawn core"), and the share deck reads 0.18 to 0.22 at the four corners. The
+       comparator's memory was ruled out: after seven like decisions of each sign its balance
+       point moves by 0.018 mV at tt and 0.042 mV at ss_cold. The midscale deck now reads 0.50
+       LSB at tt and at ss_cold.
+     - ``midscale`` at tt in CI; the midscale deck at every locked corner and the comparator
+       memory deck in ``make crossed``.
+   * - R21
+     - CI used about 17,300 s of CPU and would take 165 minutes on two cores. The agreement
+       bench repeated the typical conversion deck.
+     - blocks landing on a two-core machine
+     - The conversion bench runs the model beside the transistor deck, so the typical deck runs
+       once. The DAC's bit drivers dropped from 172 to 112 devices a side, which took 14 % off
+       a converter deck. Holding the step to 0.1 ns (R15) gave about 15 % back, and the model
+       samples still take about 22 to 25 s, so the 10,000 s budget is not met yet.
+     - ``.ci/run`` prints its CPU time; ``converter_cpu`` and ``model_cpu`` in
+       ``signoff/pending``.
    * - R22
      - Reset left the top plates at 0 V, and the first preset lifted them by 0.9 V, which kicked
        bit 1's weakly driven bottom plate to 1.63 V at ss_cold, about 1.5 V from the finger's

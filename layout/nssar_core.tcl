@@ -214,8 +214,9 @@ set devices {
 
 # Rows from the bottom. A name ending in /f is drawn mirrored, "gap N" widens the spacing and
 # a list starting with "well" groups PMOS under one NWell tied to the net named.
-# The input rows hold the 1x and 4x units with their tails in series, common-centroid about
-# the core's centre with dummies at both ends, and the tail equalizers on the axis. The cross
+# The input rows hold the 1x and 4x units with their tails in series, with dummies at both ends
+# and the tail equalizers on the axis. The 4x units are common-centroid about the core's centre,
+# and the 1x pair is one unit a side, mirrored about the axis. The cross
 # pairs of the latch meet on the axis too, so that their cross wiring stays short.
 set rows {
     {integrator_n {PTAP M1 gap 1.49 M10 START M25 SHAREN BUFN gap 1.5 M16 gap 1.5 M3/f PTAP}}

@@ -10,9 +10,10 @@ capacitor four times the DAC's, and a two-input comparator weights the held inte
 4× against the next residue through a 4:1 transconductance ratio. There is no OTA, no bias
 network and no trim.
 
-The comparator and the integrator network form one drawn cell, `nssar_core` (191 × 118 um, about
-22,500 um²), written as a Magic Tcl script. Its input pairs are common-centroid in 1 um units
-with dummies at the row ends, C_INT is one MIM a side mirrored about the axis, and every net of
+The comparator and the integrator network form one drawn cell, `nssar_core` (191 × 130 um, about
+24,900 um²), written as a Magic Tcl script. Its 4× input pair is common-centroid in 1 um units,
+the 1× pair is one unit a side mirrored about the axis, both with dummies at the row ends, C_INT
+is one MIM a side mirrored about the axis, and every net of
 the comparator is wired as the mirror image of its twin, because a fraction of a femtofarad on
 one integration node alone moves the offset by millivolts. Every converter and comparator bench
 simulates the core as Magic extracts it (capacitance only). The DAC and the input switch stay
@@ -103,7 +104,7 @@ the CLK pin misses the 1.8 ns design target at ss_cold by 0.50 to 0.60 ns. The c
 OUT with the twelve logic inputs that read CMP and 30 fF of wire, 12 fF between the blocks and
 17.9 fF routed inside the logic. About 0.95 ns of it
 is the clock path (input buffer, phase flop, clock gate and CLKC driver). The drawn core measures
-191 × 118 um and passes DRC and LVS in its own configuration, whose row holds G at tt, ss_cold
+191 × 130 um and passes DRC and LVS in its own configuration, whose row holds G at tt, ss_cold
 and ff_hot (`signoff/nssar_core.toml`, SIGNOFF PASS in the same CI run).
 
 Mismatch at 1.08 V slow comes from the `model` bench, which runs short comparator and DAC decks
