@@ -519,5 +519,8 @@ With the bootstrap's new hand-over and the PRESET gap, the conversion deck at ff
 code counted but before the deck's reference reads at 2,150 ns, so no level figure was printed
 (signoff sim of the conversion bench, circuits of c5e2cfd, 1,308 s of CPU). Up to the stop it
 read boost_bottom_min_v -0.036 V, finger_vgd_v 1.16 V, discharge_vds_v 0.88 V and a thin-oxide
-peak of 2.01 V. The same circuits ran through at tt and ss_cold, and so did a 460 ns copy at
-ff_hot. The solver settings were not changed; the stop is listed with the others of its kind.
+peak of 2.01 V. The same circuits ran through at tt and ss_cold. A copy of the generated deck
+that stops at 2,135 ns and reads its references at 2,134 ns ran through at ff_hot (1,618 s of
+CPU): codes 217 and 38 (level errors 0.1 LSB), int_cm_v 0.891 V, share_reset_gap_ns 1.59,
+vint_step_mv 0.022, and the figures above. The solver settings were not changed; the stop is
+listed with the others of its kind.

@@ -94,9 +94,10 @@ the DAC drivers and the core that ring beyond the rail on fast edges. The bench 
 peaks with the device and its terminals, and the 1.32 V limit of the review is not met (design
 notes, "Thin-oxide peak above 1.32 V"). At ff_hot the same deck stopped with "timestep too
 small" at 2,136.6 ns, after the last counted code but before its closing reads, with -0.036 V
-and 2.01 V up to the stop (1.50 V without gate to bulk). At tt and ss_cold the bench's other
-rows read as in the table above: level errors 0.1 LSB, int_cm_v 0.899 and 0.902 V, and the
-model within 0.17 LSB of the transistors.
+and 2.01 V up to the stop (1.50 V without gate to bulk); a copy that ends at 2,135 ns ran
+through there with level errors of 0.1 LSB. At tt and ss_cold the bench's other rows read as in
+the table above: level errors 0.1 LSB, int_cm_v 0.899 and 0.902 V, and the model within
+0.17 LSB of the transistors.
 
 The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
 the CLK pin misses the 1.8 ns design target at ss_cold by 0.50 to 0.60 ns. The comparator benches load
