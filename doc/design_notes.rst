@@ -600,6 +600,31 @@ gate stays at most 1.13 V above the plates, inside the 1.32 V of the thin switch
 M15 see at most 1.20 V. M11 sees VDD from gate to boost_top while it precharges, as before. The
 core's relative gain reads 3.96 to 4.05 at tt, ss_cold and ff_hot (core configuration).
 
+Mid-scale dead zone from a share that did not happen
+----------------------------------------------------
+
+The midscale deck read 0.75 LSB at tt and 1.00 LSB at ss_cold, where every code was 128 at
++0.25 LSB and 127 at -0.25 LSB, as a plain SAR without shaping would give. We split circuit from
+numerics with four runs:
+
+- the extracted core with the step held to 0.1 ns instead of 0.4 ns (scratch copy of the
+  generated ss_cold deck, the old booster) still read 1.00 LSB, so the step control is not the
+  cause;
+- the share deck on the schematic core read a share ratio of 0.180 at ss_cold, where the
+  extracted core read -0.0002, so the drawn core is at fault;
+- the integrator differential after each share, which the midscale deck now echoes, stayed
+  frozen with the old booster and dithers between -0.11 and +0.07 LSB with the new one
+  (ss_cold, ``signoff sim`` of the midscale bench);
+- the comparator memory deck (``benches/comparator_memory.sp``: seven decisions on the residues
+  of a code next to mid-scale, then the balance point at the next conversion's MSB compare)
+  moved the balance point by only 0.018 mV at tt and 0.042 mV at ss_cold between the two signs,
+  so neither memory nor kickback holds the dead zone.
+
+The share switches hardly conducted in the drawn core (the entry above). With the new booster
+the midscale deck reads 0.50 LSB at tt and at ss_cold (``signoff sim`` of the midscale bench,
+extracted core, 1,785 and 1,579 s of CPU with other runs on the machine). The loop's equations
+give 0.50 at this input, so the model needs no extra term for this effect.
+
 Model took the share ratio from design values
 ---------------------------------------------
 
