@@ -126,24 +126,27 @@ is a set of charge equations driven by the logic's controls:
   last level, as the comparator's keeper does.
 
 DOUT and DVALID are unknown while VDD − VSS lies outside 1.08 to 1.32 V. Noise is drawn from
-SEED, so a run repeats exactly. The defaults are the typical figures of the ``model`` bench at
-tt without mismatch (extracted core and schematic DAC; the decision times from the CI run of
-commit e15a13a, the others from an earlier run of the same bench that read the same values):
+SEED, so a run repeats exactly. The defaults are typical figures of the ``model`` bench at tt
+without mismatch (extracted core and schematic DAC; the decision times from the CI run of commit
+e15a13a, the others from an earlier run of the same bench). SHARE_RATIO, the two capacitances and
+CLOCK_PATH_NS were design values then. The bench now measures every parameter in the table from
+a block run of its own corner and sample, and the defaults are kept so that chip-level runs
+repeat the plots below:
 
 ============================  ==================  ==========================================================================================
 Parameter                     Default             Source
 ============================  ==================  ==========================================================================================
 WEIGHT_B8 … WEIGHT_B0         128.001 … 1.0000    ``dac_weights``, in units of 1/256 of the array
 ALPHA                         0.9745              ``dac_weights``, C_DAC/(C_DAC + C_P)
-SHARE_RATIO                   0.2012              design values of C_DAC and C_INT with ALPHA
-ARRAY_CAPACITANCE_F           1.352 pF            one array, for its kT/C
-INTEGRATOR_CAPACITANCE_F      5.37 pF             C_INT a side
+SHARE_RATIO                   0.2012              ``share``, the fraction of the residue that one share moves onto the integrator
+ARRAY_CAPACITANCE_F           1.352 pF            ``dac_weights``, a known charge on the floating top plate, for the kT/C
+INTEGRATOR_CAPACITANCE_F      5.37 pF             ``share``, C_INT a side from the share and the plate capacitance
 GAIN_5MV, GAIN_30MV           3.969, 4.019        ``comparator_gain``, balance points at ±5 and 30 mV
 OFFSET_V                      −0.28 mV            ``comparator_gain``, at the DAC input
 NOISE_V                       1.55 mV             estimate from ``.noise``, 22.5 nV/√Hz over an integration time of 0.106 ns, σ = √(S/2T)
 DECISION_RISE_NS, _FALL_NS    0.652, 0.622 ns     ``comparator_decision``, 1 mV either side
 DECISION_TAU_NS               0.034 ns            ``comparator_decision``, 1 and 10 mV
-CLOCK_PATH_NS                 0.605 ns            ``comparator_speed`` at tt, CLK to OUT less the decision time, scaled by the corner's flip-flop delay
+CLOCK_PATH_NS                 0.605 ns            ``comparator_decision``, CLK pin to CLKC through the input buffer, phase flop, clock gate and CLKC driver
 TEMPERATURE_C                 27                  for kT/C
 SEED                          1
 ============================  ==================  ==========================================================================================
