@@ -183,10 +183,12 @@ the tests of the conversion bench's thin-oxide lines on small netlists (both par
 test`), and `make logic-flow` takes the logic through the OpenROAD flow and writes the routed
 netlist that the power bench runs.
 
-Longer runs stay out of CI. `make crossed` runs each block's shortest bench once at seven crossed
-corners of the specification's range (ff at 1.08 V and 125 C; sf and fs at 1.08 V, -40 and 125 C;
-ss devices with fast passives; ff devices with slow passives), two at a time, and writes
-`signoff/crossed/record.txt`. `make layout` draws the core, and `make plot` renders the core's
+Longer runs stay out of CI. `make crossed` runs the conversion bench at three crossed corners of
+the specification's range (ff at 1.08 V and 125 C, ss devices with fast passives, ff devices with
+slow passives), the midscale deck at those three and at the four locked corners, the comparator
+memory deck at the locked corners, and each block's shortest bench at the crossed corners (with
+sf and fs at 1.08 V, -40 and 125 C for the comparator). It runs one bench a core, longest first,
+and writes `signoff/crossed/record.txt`. `make layout` draws the core, and `make plot` renders the core's
 picture, the model's spectrum and NTF and the typical ±0.7 full-scale codes for the datasheet
 (it needs matplotlib and the last signoff run's conversion log).
 
