@@ -6,6 +6,7 @@ set bench_name conversion
 set bench_dir [file dirname [info script]]
 source [file join $bench_dir model_figures.tcl]
 source [file join $bench_dir thin_oxide.tcl]
+source [file join $bench_dir converter_deck.tcl]
 
 set analog_blocks {nssar_bootstrap nssar_dac nssar_core}
 set deck [read_file [file join $root benches conversion.sp]]
@@ -45,9 +46,9 @@ foreach level {high low} {
 }
 
 # Transistors, with the co-simulated logic
-set conversion [run_deck conversion [file join $run_dir conversion_deck.sp] {} {}]
-set cpu [expr {$cpu + [figure $conversion cpu_time_s 1 conversion]}]
-set log [read_file [file join $run_dir conversion.log]]
+lassign [run_converter_deck conversion [file join $run_dir conversion_deck.sp]] conversion run deck_cpu
+set cpu [expr {$cpu + $deck_cpu}]
+set log [read_file [file join $run_dir $run.log]]
 
 foreach value [figure $conversion level_error_lsb 2 conversion] {
     puts "level_error_lsb = $value"
@@ -58,12 +59,12 @@ foreach name {mean_code_high mean_code_low int_cm_v share_reset_gap_ns vint_step
 }
 set codes [regexp -all -inline -line {^code [0-9]+ [-+0-9.eE]+$} $log]
 if {[llength $codes] != 28} {
-    fail "the deck printed [llength $codes] codes, not 28; see [file join $run_dir conversion.log]"
+    fail "the deck printed [llength $codes] codes, not 28; see [file join $run_dir $run.log]"
 }
 puts [join $codes \n]
 foreach echo {thin_oxide_peak_device thin_oxide_peak_without_gate_bulk} {
     if {![regexp -line "^$echo: .*\$" $log where]} {
-        fail "the deck printed no $echo line; see [file join $run_dir conversion.log]"
+        fail "the deck printed no $echo line; see [file join $run_dir $run.log]"
     }
     puts $where
 }

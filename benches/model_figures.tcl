@@ -57,8 +57,9 @@ write_file [file join $run_dir .spiceinit] $init
 
 # Runs a bench deck on this corner's models and cells and returns its figures as a dict of lists.
 # Each entry of settings replaces a .param line that the deck must have; extra adds .param lines.
-# may_fail names the measures that the deck expects to fail at times.
-proc run_deck {name deck settings extra {may_fail {^$}} {cells ""}} {
+# may_fail names the measures that the deck expects to fail at times. With stop_ok, a transient that
+# ngspice stops with "timestep too small" returns only timestep_stop and cpu_time_s.
+proc run_deck {name deck settings extra {may_fail {^$}} {cells ""} {stop_ok 0}} {
     global run_dir header netlist root
     if {$cells eq ""} {
         set cells $netlist
@@ -98,6 +99,12 @@ proc run_deck {name deck settings extra {may_fail {^$}} {cells ""}} {
 
     set log [file join $run_dir $name.log]
     set status [catch {exec sh -c "cd '$run_dir' && ngspice -b '$name.sp' > '$name.log' 2>&1"} message]
+    if {$stop_ok && [regexp -line {^doAnalyses: TRAN: +Timestep too small.*$} [read_file $log] stop]} {
+        if {![regexp -line {^cpu_time_s = ([0-9.]+)$} [read_file $log] -> cpu]} {
+            fail "$name stopped and printed no cpu_time_s; see $log"
+        }
+        return [dict create timestep_stop $stop cpu_time_s $cpu]
+    }
     if {$status != 0} {
         fail "ngspice failed on $name ($message); see $log"
     }

@@ -1,0 +1,20 @@
+#!/usr/bin/env tclsh
+# Overload bench: the transistor deck at 1.0 V differential, then at zero
+
+set bench_name overload
+set bench_dir [file dirname [info script]]
+source [file join $bench_dir model_figures.tcl]
+source [file join $bench_dir converter_deck.tcl]
+
+lassign [run_converter_deck overload overload.sp] figures run cpu
+set log [read_file [file join $run_dir $run.log]]
+
+set codes [regexp -all -inline -line {^code [0-9]+ [-+0-9.eE]+$} $log]
+if {[llength $codes] != 28} {
+    fail "the deck printed [llength $codes] codes, not 28; see [file join $run_dir $run.log]"
+}
+puts [join $codes \n]
+foreach name {overload_code overload_recovery_lsb} {
+    puts "$name = [figure $figures $name 1 $run]"
+}
+puts [format "cpu_time_s = %.1f" $cpu]
