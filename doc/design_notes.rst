@@ -326,6 +326,14 @@ bootstrap keeps boost_bottom driven through the TRACK edge. The error estimate o
 trapezoidal rule does not see a regenerative edge coming, so the limit on the step is what keeps
 it from being taken whole.
 
+The limit makes the stops rarer but does not end them. In the first CI run with it (commit
+156e21d) the conversion deck ran through at ss_hot, ss_cold and ff_hot, the midscale deck at
+tt, and ``make crossed`` ran every conversion and midscale deck through, but the tt conversion
+deck stopped at 2,005.6 ns. A converter bench whose deck stops now runs it once more with the
+step held to 0.08 ns and prints a rerun line, and a second stop fails the bench. The stops follow
+the exact trajectory, so the rerun takes another path through the same circuit, and both runs
+count in its CPU time.
+
 Reset clock late and over the supply in the drawn core
 ------------------------------------------------------
 
