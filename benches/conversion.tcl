@@ -48,7 +48,6 @@ foreach level {high low} {
 # Transistors, with the co-simulated logic
 lassign [run_converter_deck conversion [file join $run_dir conversion_deck.sp]] conversion run deck_cpu
 set cpu [expr {$cpu + $deck_cpu}]
-set log [read_file [file join $run_dir $run.log]]
 
 foreach value [figure $conversion level_error_lsb 2 conversion] {
     puts "level_error_lsb = $value"
@@ -57,11 +56,7 @@ foreach name {mean_code_high mean_code_low int_cm_v share_reset_gap_ns vint_step
               discharge_vds_v boost_bottom_min_v thin_oxide_peak_v} {
     puts "$name = [figure $conversion $name 1 conversion]"
 }
-set codes [regexp -all -inline -line {^code [0-9]+ [-+0-9.eE]+$} $log]
-if {[llength $codes] != 28} {
-    fail "the deck printed [llength $codes] codes, not 28; see [file join $run_dir $run.log]"
-}
-puts [join $codes \n]
+set log [print_codes $run]
 foreach echo {thin_oxide_peak_device thin_oxide_peak_without_gate_bulk} {
     if {![regexp -line "^$echo: .*\$" $log where]} {
         fail "the deck printed no $echo line; see [file join $run_dir $run.log]"

@@ -26,3 +26,15 @@ proc run_converter_deck {name deck} {
     set figures [run_deck ${name}_rerun $retry_deck {} {}]
     return [list $figures ${name}_rerun [expr {$first_cpu + [figure $figures cpu_time_s 1 ${name}_rerun]}]]
 }
+
+# Prints the 28 code lines of a converter run's log and returns the log.
+proc print_codes {run} {
+    global run_dir
+    set log [read_file [file join $run_dir $run.log]]
+    set codes [regexp -all -inline -line {^code [0-9]+ [-+0-9.eE]+$} $log]
+    if {[llength $codes] != 28} {
+        fail "the deck printed [llength $codes] codes, not 28; see [file join $run_dir $run.log]"
+    }
+    puts [join $codes \n]
+    return $log
+}

@@ -7,13 +7,7 @@ source [file join $bench_dir model_figures.tcl]
 source [file join $bench_dir converter_deck.tcl]
 
 lassign [run_converter_deck midscale midscale.sp] figures run cpu
-set log [read_file [file join $run_dir $run.log]]
-
-set codes [regexp -all -inline -line {^code [0-9]+ [-+0-9.eE]+$} $log]
-if {[llength $codes] != 28} {
-    fail "the deck printed [llength $codes] codes, not 28; see [file join $run_dir $run.log]"
-}
-puts [join $codes \n]
+set log [print_codes $run]
 set shares [regexp -all -inline -line {^int_after_share [0-9]+ [-+0-9.eE]+$} $log]
 if {[llength $shares] != 30} {
     fail "the deck printed [llength $shares] integrator readings, not 30; see [file join $run_dir $run.log]"

@@ -1,4 +1,4 @@
-# Block runs that give the real-number model its figures, and the model's own Icarus runs, for the model and agreement
+# Block runs that give the real-number model its figures, and the model's own Icarus runs, for the model and conversion
 # benches. The caller sets bench_name before it sources this file.
 
 proc fail {message} {

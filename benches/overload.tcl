@@ -7,13 +7,7 @@ source [file join $bench_dir model_figures.tcl]
 source [file join $bench_dir converter_deck.tcl]
 
 lassign [run_converter_deck overload overload.sp] figures run cpu
-set log [read_file [file join $run_dir $run.log]]
-
-set codes [regexp -all -inline -line {^code [0-9]+ [-+0-9.eE]+$} $log]
-if {[llength $codes] != 28} {
-    fail "the deck printed [llength $codes] codes, not 28; see [file join $run_dir $run.log]"
-}
-puts [join $codes \n]
+set log [print_codes $run]
 foreach name {overload_code overload_recovery_lsb} {
     puts "$name = [figure $figures $name 1 $run]"
 }
