@@ -8,7 +8,7 @@ source [file join $bench_dir converter_deck.tcl]
 
 lassign [run_converter_deck overload overload.sp] figures run cpu
 set log [print_codes $run]
-foreach name {overload_code overload_recovery_lsb} {
-    puts "$name = [figure $figures $name 1 $run]"
-}
+# the deck's measure and its print both show the overload code
+puts "overload_code = [lindex [figure $figures overload_code 2 $run] end]"
+puts "overload_recovery_lsb = [figure $figures overload_recovery_lsb 1 $run]"
 puts [format "cpu_time_s = %.1f" $cpu]
