@@ -170,9 +170,10 @@ session.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit e15a13a (2026-12-21). "Extracted" means the
-drawn core as Magic extracts it (capacitance only) inside a converter whose DAC and input switch
-are schematics with estimated wire loads. "Model" means the real-number model on block figures that
+Every figure below comes from the CI run of commit 472f531 (2026-12-21), and the crossed corners
+from ``make crossed`` at commit 35ad636, whose circuits are the same. "Extracted" means the drawn
+core as Magic extracts it (capacitance only) inside a converter whose DAC and input switch are
+schematics with estimated wire loads. "Model" means the real-number model on block figures that
 the same run simulated. Limits are the specification's.
 
 .. list-table::
@@ -189,11 +190,11 @@ the same run simulated. Limits are the specification's.
      -
    * - Level error at ±0.7 of full scale, mean of 12 codes
      - 1.5 LSB
-     - 0.02 to 0.1 LSB at tt, ss_hot, ss_cold and ff_hot
+     - 0.1 LSB or less at tt, ss_hot, ss_cold and ff_hot and at the three crossed corners
      - extracted
-   * - Mid-scale step for inputs 0.5 LSB apart, tt
-     - 0.2 to 0.8 LSB
-     - 0.75 LSB
+   * - Mid-scale step for inputs 0.5 LSB apart
+     - 0.2 to 0.8 LSB at tt
+     - 0.50 LSB at tt (CI) and at ss_hot, ss_cold and ff_hot (``make crossed``)
      - extracted
    * - Overload recovery, distance from mid-scale after 16 conversions at 1.0 V, tt
      - 3 LSB
@@ -201,11 +202,11 @@ the same run simulated. Limits are the specification's.
      - extracted
    * - In-band SNDR at −1 dBFS, 1 MHz band, tt
      - 64 dB (stretch)
-     - 67.1 dB
+     - 67.2 dB
      - model
    * - In-band SNDR over 40 mismatch samples, 1.08 V slow, 125 C and −40 C
      - 58 dB in 38 of 40
-     - 64.0 to 66.4 dB and 64.3 to 67.9 dB, 40 and 40 of 40 at 58 dB or more
+     - 62.6 to 66.3 dB and 63.8 to 67.8 dB, 40 and 40 of 40 at 58 dB or more
      - model
    * - Model against transistors, mean code of each level at ±0.7 of full scale, tt
      - 0.3 LSB
@@ -213,19 +214,19 @@ the same run simulated. Limits are the specification's.
      - model and extracted
    * - Comparator relative gain G at ±5 and ±30 mV, four corners
      - 3.6 to 4.4
-     - 3.95 to 4.05
+     - 3.96 to 4.05
      - extracted
    * - G over 40 mismatch samples at ±5 mV, 1.08 V slow
      - 3.6 to 4.4
-     - 3.74 to 4.31 (125 C), 3.72 to 4.27 (−40 C)
+     - 3.82 to 4.30 (125 C), 3.84 to 4.32 (−40 C)
      - extracted
    * - Comparator offset at the DAC input, nominal and σ over 40 samples
      -
-     - −0.20 to −0.41 mV, σ 37.8 and 35.2 mV
+     - −0.20 to −0.41 mV, σ 40.7 and 37.9 mV
      - extracted
    * - Comparator noise at the DAC input, 1.08 V slow
      -
-     - 1.79 to 1.93 mV (125 C), 1.08 to 1.19 mV (−40 C)
+     - 1.79 to 1.94 mV (125 C), 1.08 to 1.23 mV (−40 C)
      - estimate from ``.noise``
    * - Decision time at 1 mV, CLKC to OUT, 1.08 V slow
      - 2.5 ns
@@ -235,25 +236,35 @@ the same run simulated. Limits are the specification's.
      - 2.5 ns
      - 1.91 to 1.99 ns (125 C), 2.30 to 2.40 ns (−40 C)
      - extracted
+   * - Share ratio of one share, share deck
+     -
+     - 0.198 at tt, 0.197 to 0.198 over the mismatch samples
+     - extracted
+   * - Least voltage of the input switches' boost_bottom, start-up included
+     - −0.05 V
+     - −0.023 to −0.037 V over the locked and crossed corners
+     - extracted
+   * - Peak voltage between two terminals of a thin-oxide device, start-up included
+     - 1.32 V
+     - 1.84 to 2.02 V over the locked corners, not met (gate to bulk of the boosted switches)
+     - extracted
    * - Power at 1.2 V, 27 C, 16 MS/s, with reference charge
      - 400 uW
-     - 410.8 uW, not met (244.8 logic, 114.9 analog, 51.1 VREFP)
+     - 428.0 uW, not met (252.1 logic, 124.0 analog, 51.8 VREFP)
      - extracted core, routed logic
    * - Routed logic: route violations, setup slack at slow, hold slack at fast, 5% derate
      - 0, ≥ 0, ≥ 0
-     - 0, 0.065 ns, 0.137 ns
+     - 0, 0.063 ns, 0.161 ns
      - routed and extracted
    * - Core area (comparator and integrator)
      -
      - 191 × 130 um
      - layout
 
-The power row is open. With the logic as its unplaced mapped netlist the total was 371 uW, and the
-routed logic's wiring and fanout buffers add the rest. The crossed corners (sf and fs at 1.08 V,
-ss devices with fast passives, ff devices with slow passives, ff at 1.08 V and 125 C) are recorded
-by ``make crossed`` at commit d3df994 in ``signoff/crossed/record.txt``. There, every row is met
-except that the conversion deck stops with ngspice's "timestep too small" at ff, 1.08 V,
-125 C.
+The power and thin-oxide rows are open. The crossed corners (sf and fs at 1.08 V, ss devices with
+fast passives, ff devices with slow passives, ff at 1.08 V and 125 C) are recorded by ``make
+crossed`` in ``signoff/crossed/record.txt``. There every converter deck runs through, and every
+row is met but the thin-oxide peak.
 
 Plots
 -----

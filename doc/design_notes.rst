@@ -406,9 +406,9 @@ on the same machine, one thread, another run beside it). At ss_cold it read leve
 the CI run of e15a13a. The model at tt read 67.2 dB from the new weights. The midscale deck at
 tt stopped with "timestep too small" at 1,643 ns (909 s of CPU), while the same deck with the
 old drivers, run beside it, went through and read a step of 0.75 LSB in 1,575 s, as in CI. The
-stop is of the kind that R15 lists, and midscale_step at tt cannot be read with the new drivers
-until its cause is found. The decks now
-hold about 630 MOSFETs.
+stop is of the kind that R15 lists. With the step held to 0.1 ns the same deck runs through and
+reads 0.50 LSB (CI run of 472f531, with the mended share booster). The decks now hold about 630
+MOSFETs.
 
 Reset race with one-stage logic output cells
 --------------------------------------------

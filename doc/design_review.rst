@@ -171,10 +171,12 @@ specification.
        with boost_bottom floating). The unit capacitors' series resistance and the bridges'
        threshold were ruled out, and gear and Sparse only moved the stops (design notes,
        "Timestep stops traced to the step across fast edges"). The converter decks hold the
-       step to 0.1 ns, and the bootstrap holds boost_bottom (R16).
+       step to 0.1 ns, and the bootstrap holds boost_bottom (R16). A deck that still stops runs
+       once more with the step held to 0.08 ns; in the CI run of 472f531 only the tt conversion
+       deck needed it.
      - ``make crossed`` (``signoff/crossed/record.txt``): the midscale deck at the four locked
        corners and the three full crossed corners, and the conversion bench at the crossed
-       corners.
+       corners, all run through; CI at the locked corners.
    * - R16
      - The bootstrap turned MBOT off one NOR delay after TRACK rose, while MST and the switch
        PMOS conducted only after track_buf rose, so boost_bottom floated as the capacitor's
@@ -219,8 +221,8 @@ specification.
        20 um capacitor, stronger drivers and 8 um switches (design notes, "Share booster too
        weak in the drawn core"), and the share deck reads 0.18 to 0.22 at the four corners. The
        comparator's memory was ruled out: after seven like decisions of each sign its balance
-       point moves by 0.018 mV at tt and 0.042 mV at ss_cold. The midscale deck now reads 0.50
-       LSB at tt and at ss_cold.
+       point moves by 0.018 to 0.050 mV over the locked corners. The midscale deck now reads
+       0.50 LSB at every locked corner and 0.42 to 0.50 LSB at the crossed corners.
      - ``midscale`` at tt in CI; the midscale deck at every locked corner and the comparator
        memory deck in ``make crossed``.
    * - R21
@@ -230,7 +232,8 @@ specification.
      - The conversion bench runs the model beside the transistor deck, so the typical deck runs
        once. The DAC's bit drivers dropped from 172 to 112 devices a side, which took 14 % off
        a converter deck. Holding the step to 0.1 ns (R15) gave about 15 % back, and the model
-       samples still take about 22 to 25 s, so the 10,000 s budget is not met yet.
+       samples still take about 22 to 25 s on a quiet machine. The CI run of 472f531 took 16,820 s
+       of CPU, beside ``make crossed`` for its first half, so the 10,000 s budget is not met.
      - ``.ci/run`` prints its CPU time; ``converter_cpu`` and ``model_cpu`` in
        ``signoff/pending``.
    * - R22

@@ -42,85 +42,81 @@ co-simulated in Icarus (the power row runs it as the routed kit cells at transis
 their extracted wiring). So the comparator rows are extracted figures, and the converter rows come
 from an extracted core inside a schematic converter. Model figures come from the real-number model
 on block figures that the same run simulates. Every figure below comes from the CI run of commit
-e15a13a (`.ci/run` in a fresh clone, 2026-12-21), except the three crossed columns, which come from
-`make crossed` at commit d3df994 (`signoff/crossed/record.txt`), before the comparator benches
-carried the routed CMP wire.
+472f531 (`.ci/run` in a fresh clone, 2026-12-21), except the three crossed columns and the mid-scale
+steps away from tt, which come from `make crossed` at commit 35ad636, whose circuits are the same
+(`signoff/crossed/record.txt`).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Relative gain G at ±5 and ±30 mV (extracted) | 3.6 to 4.4 | 3.97 to 4.01 | 4.00 to 4.05 | 3.99 to 4.05 | 3.95 to 4.00 |
+| Relative gain G at ±5 and ±30 mV (extracted) | 3.6 to 4.4 | 3.97 to 4.01 | 4.00 to 4.05 | 4.00 to 4.05 | 3.96 to 4.00 |
 | G with the integrator common mode 50 mV high (extracted) | 3.6 to 4.4 | 4.02 to 4.08 | 3.95 to 4.00 | 4.04 to 4.10 | 3.99 to 4.03 |
-| G with the integrator common mode 50 mV low (extracted) | 3.6 to 4.4 | 3.83 to 3.86 | 3.96 to 4.00 | 3.82 to 3.86 | 3.87 to 3.90 |
-| Comparator offset at the DAC input (extracted) | none | −0.20 to −0.38 mV | −0.34 to −0.38 mV | −0.29 to −0.41 mV | −0.27 to −0.38 mV |
+| G with the integrator common mode 50 mV low (extracted) | 3.6 to 4.4 | 3.82 to 3.86 | 3.96 to 4.00 | 3.82 to 3.86 | 3.87 to 3.90 |
+| Comparator offset at the DAC input (extracted) | none | −0.20 to −0.38 mV | −0.35 to −0.38 mV | −0.27 to −0.41 mV | −0.30 to −0.38 mV |
 | Decision time at 1 mV either side of balance, CLKC to OUT (extracted) | 2.5 ns | | 0.97 to 1.05 ns | 1.33 to 1.44 ns | |
 | Time from the CLK pin to OUT, same run (extracted) | 2.5 ns | | 1.91 to 1.99 ns | 2.30 to 2.40 ns | |
 
 | Converter row (extracted core) | Limit | tt | ss_hot | ss_cold | ff_hot | ss 1.08 V −40 C, fast passives | ff 1.32 V 125 C, slow passives | ff 1.08 V 125 C |
 |---|---|---|---|---|---|---|---|---|
-| Level error at ±0.7 full scale, mean of 12 codes | 1.5 LSB | 0.1 | 0.1 | 0.1 | 0.02 to 0.1 | 0.1 | 0.1 | stopped (see below) |
-| Mean codes at +0.7 and −0.7 full scale | | 217 and 38 | 217 and 38 | 217 and 38 | 217 and 37.9 | 217 and 38 | 217 and 38 | |
-| Integrator common mode after conversion 5 | 0.85 V min | 0.899 V | 0.902 V | 0.902 V | 0.891 V | 0.903 V | 0.891 V | |
-| SHARE off to top-plate reset | 0.15 ns min | 1.62 ns | 1.59 ns | 1.61 ns | 1.59 ns | 1.60 ns | 1.59 ns | |
-| Integrator step while SHARE is open | 0.1 mV | 0.022 mV | 0.039 mV | 0.039 mV | 0.022 mV | 0.044 mV | 0.020 mV | |
-| Peak gate-to-drain voltage of an MSB input finger | 1.32 V | 1.09 V | 0.99 V | 0.99 V | 1.17 V | 0.97 V | 1.19 V | |
-| Peak drain-to-source voltage of the discharge switches | 1.32 V | 0.76 V | 0.67 V | 0.66 V | 0.88 V | 0.64 V | 0.90 V | |
-| CPU time of the run, one thread | | 1,637 s | 1,266 s | 1,266 s | 1,501 s | 1,236 s | 1,413 s | |
+| Level error at ±0.7 full scale, mean of 12 codes | 1.5 LSB | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| Mean codes at +0.7 and −0.7 full scale |  | 217 and 37.92 | 217 and 37.92 | 217 and 37.92 | 217 and 38 | 217 and 37.92 | 217 and 38 | 217 and 38 |
+| Model against transistors, each level | 0.3 LSB at tt | 0.17 | 0.17 | 0.17 | 0.17 | 0.08 | 0.17 | 0.17 |
+| Integrator common mode after conversion 5 | 0.85 V min | 0.894 V | 0.894 V | 0.895 V | 0.892 V | 0.895 V | 0.892 V | 0.894 V |
+| SHARE off to top-plate reset | 0.15 ns min | 1.61 ns | 1.58 ns | 1.58 ns | 1.59 ns | 1.59 ns | 1.59 ns | 1.58 ns |
+| Integrator step while SHARE is open | 0.1 mV | 0.037 mV | 0.050 mV | 0.049 mV | 0.047 mV | 0.054 mV | 0.039 mV | 0.041 mV |
+| Peak gate-to-drain voltage of an MSB input finger | 1.32 V | 1.08 V | 0.98 V | 0.99 V | 1.16 V | 0.97 V | 1.19 V | 0.95 V |
+| Peak drain-to-source voltage of the discharge switches | 1.32 V | 0.67 V | 0.57 V | 0.59 V | 0.83 V | 0.58 V | 0.83 V | 0.62 V |
+| Least boost_bottom voltage, start-up included | −0.05 V min | −0.028 V | −0.026 V | −0.023 V | −0.036 V | −0.023 V | −0.037 V | −0.028 V |
+| Peak voltage between two terminals of a thin-oxide device, start-up included | 1.32 V | 1.93 V | 1.84 V | 1.84 V | 2.02 V | 1.82 V | 2.06 V | 1.81 V |
+| The same without gate to bulk (recorded) |  | 1.35 V | 1.23 V | 1.30 V | 1.70 V | 1.30 V | 1.70 V | 1.21 V |
+| CPU time of the bench, one thread |  | 3,366 s | 1,347 s | 1,415 s | 1,645 s | 1,391 s | 1,593 s | 1,527 s |
 
-At ff, 1.08 V, 125 C the conversion deck stops with ngspice's "timestep too small" at 666 ns,
-where Newton fails at every step size as TRACK rises. The conversion run of `make crossed` at
-commit 5dc05a2, whose decks added 1e12 ohm from every node to ground, ran through there: level
-errors 0.57 and 0.1 LSB (mean codes 217.67 and 38), integrator common mode 0.900 V, SHARE-to-reset
-gap 1.62 ns, integrator step 0.028 mV, finger 0.96 V and discharge switches 0.66 V, every row met.
-The same shunt stopped the tt deck at 1,687 ns, so the decks run without it and the stop is
-listed as open (design notes, "Timestep too small at a crossed corner").
+The ideal codes at ±0.7 of full scale are 217.1 and 37.9. In the CI run the tt conversion deck stopped with "timestep too small" at 2,005.6 ns with the step held to 0.1 ns, and ran through when the bench ran it again with 0.08 ns; its CPU time holds both runs. Every other converter deck at the locked and crossed corners ran
+through at the first try with the step held to 0.1 ns (design notes, "Timestep stops traced to
+the step across fast edges").
 
-The ideal codes at ±0.7 of full scale are 217.1 and 37.9. The mid-scale step for inputs 0.5 LSB
-apart is 0.75 LSB at tt (limit 0.2 to 0.8 LSB; 0.50 LSB on the schematic core with gear), and
-the overload recovery is 0.5 LSB at tt (limit 3 LSB). Total power at tt is 410.8 uW, over the
-400 uW limit (244.8 uW logic, 114.9 uW analog, 51.1 uW from VREFP). With the logic as the
-unplaced mapped netlist the same bench read 371 uW. The routed logic carries about 700 fF of wire
-and the fanout buffers that the Liberty limit of 8 asks for, and the row stays open until the
-logic switches fewer registers on every phase (design notes, "Power over the limit with the
-routed logic").
+Two rows of the table are new. The least voltage on the bottom plate of either input booster, start-up
+included, stays above −0.04 V at every corner, since the bootstrap now holds its bottom plate
+through the TRACK edge (it fell to −0.19 V at tt before). The peak voltage between any two
+terminals of any thin-oxide device of the three analog blocks, start-up included, misses its
+1.32 V limit at every corner. Gate to bulk of the boosted NMOS switches sets it, because their
+gates sit at VIN + VDD or VREFP + VDD over a bulk at VSS while the channel sees only VDD. Without
+the gate-to-bulk pairs the peak is 1.23 to 1.70 V over the locked corners, from driver gates in the DAC that ring past the rail
+on fast edges. The bench echoes both peaks with the device and its terminals, and the row is
+open (design notes, "Thin-oxide peak above 1.32 V").
 
-The conversion bench also prints two figures from the design review (R16, R22), on the extracted
-core inside the schematic converter (`signoff sim` of the conversion bench, circuits of
-c5e2cfd). The least voltage on the bottom plate of either input booster over the whole run,
-start-up included, is -0.027 V at tt and -0.024 V at ss_cold, against -0.19 and -0.23 V at tt
-before the bootstrap held its bottom plate through the hand-over. The peak terminal-to-terminal
-voltage over every thin-oxide device of the three analog blocks is 1.93 V at tt and 1.84 V at
-ss_cold. Gate to bulk of the boosted NMOS switches sets it, since their gates sit at VIN + VDD or
-VREFP + VDD over a bulk at VSS. Without those pairs the peak is 1.36 and 1.29 V, from gates in
-the DAC drivers and the core that ring beyond the rail on fast edges. The bench echoes both
-peaks with the device and its terminals, and the 1.32 V limit of the review is not met (design
-notes, "Thin-oxide peak above 1.32 V"). At ff_hot the same deck stopped with "timestep too
-small" at 2,136.6 ns, after the last counted code but before its closing reads, with -0.036 V
-and 2.01 V up to the stop (1.50 V without gate to bulk); a copy that ends at 2,135 ns ran
-through there with level errors of 0.1 LSB. At tt and ss_cold the bench's other rows read as in
-the table above: level errors 0.1 LSB, int_cm_v 0.899 and 0.902 V, and the model within
-0.17 LSB of the transistors.
+The mid-scale step for inputs 0.5 LSB apart is 0.50 LSB at every locked corner (limit 0.2 to
+0.8 LSB, design target 0.35 to 0.65 LSB), as the loop's equations give, and 0.50, 0.50 and
+0.42 LSB at the three crossed corners (fast passives, 1.08 V at 125 C, and slow passives). It read 0.75 LSB at tt and 1.00 LSB at ss_cold while the drawn share booster was
+too weak to turn the share switches on (design notes, "Mid-scale dead zone from a share that did
+not happen"). The comparator's balance point after seven like decisions of each sign moves by
+0.018 mV at tt and ss_hot, 0.042 mV at ss_cold and 0.050 mV at ff_hot (comparator memory deck, `make crossed`). The overload recovery is 0.5 LSB at tt
+(limit 3 LSB). Total power at tt is 428.0 uW, over the 400 uW limit (252.1 uW logic, 124.0 uW analog, 51.8 uW from VREFP); the
+larger share booster and switches and the start-up logic added about 17 uW to the 410.8 uW of
+the CI run of e15a13a, and the row stays open for the next round of cuts.
 
 The decision time also meets the 1.5 ns stretch figure at both slow corners, but the time from
-the CLK pin misses the 1.8 ns design target at ss_cold by 0.50 to 0.60 ns. The comparator benches load
-OUT with the twelve logic inputs that read CMP and 30 fF of wire, 12 fF between the blocks and
-17.9 fF routed inside the logic. About 0.95 ns of it
-is the clock path (input buffer, phase flop, clock gate and CLKC driver). The drawn core measures
-191 × 130 um and passes DRC and LVS in its own configuration, whose row holds G at tt, ss_cold
-and ff_hot (`signoff/nssar_core.toml`, SIGNOFF PASS in the same CI run).
+the CLK pin misses the 1.8 ns design target at ss_cold. The comparator benches load OUT with the
+twelve logic inputs that read CMP and 30 fF of wire, 12 fF between the blocks and 17.9 fF routed
+inside the logic. About 0.95 ns of it is the clock path (input buffer, phase flop, clock gate and
+CLKC driver). The drawn core measures 191 × 130 um and passes DRC and LVS in its own
+configuration, whose row holds G at tt, ss_cold and ff_hot (`signoff run signoff/nssar_core.toml`
+after the CI run, SIGNOFF PASS).
 
-Mismatch at 1.08 V slow comes from the `model` bench, which runs short comparator and DAC decks
-for each of 40 fixed seeds on the extracted core and the schematic array:
+Mismatch at 1.08 V slow comes from the `model` bench, which runs short comparator, DAC and share
+decks for each of 40 fixed seeds on the extracted core and the schematic array:
 
 | Figure, 40 samples | Limit | ss_hot | ss_cold |
 |---|---|---|---|
-| G of every sample at ±5 mV, the slope between two balance points | 3.6 to 4.4 | 3.74 to 4.31 | 3.72 to 4.27 |
-| Offset at the DAC input, σ (recorded, stretch bound 50 mV) | none | 37.8 mV | 35.2 mV |
-| Decision time at 1 mV either side of balance, CLKC to OUT | 2.5 ns | 0.96 to 1.06 ns | 1.32 to 1.47 ns |
-| σ(b8)/σ(b1) | near 8 | 7.5 | 7.4 |
-| In-band SNDR of the model, least and greatest | 58 dB in 38 of 40 | 64.0 to 66.4 dB | 64.3 to 67.9 dB |
+| G of every sample at ±5 mV, the slope between two balance points | 3.6 to 4.4 | 3.82 to 4.30 | 3.84 to 4.32 |
+| Offset at the DAC input, σ (recorded, stretch bound 50 mV) | none | 40.7 mV | 37.9 mV |
+| Decision time at 1 mV either side of balance, CLKC to OUT | 2.5 ns | 0.95 to 1.07 ns | 1.33 to 1.47 ns |
+| σ(b8)/σ(b1) | near 8 | 9.0 | 8.9 |
+| Share ratio, share deck | | 0.197 to 0.198 | 0.197 to 0.198 |
+| Clock path from the CLK pin to CLKC, decision deck | | 0.91 to 0.95 ns | 0.92 to 0.97 ns |
+| In-band SNDR of the model, least and greatest | 58 dB in 38 of 40 | 62.6 to 66.3 dB | 63.8 to 67.8 dB |
 | Samples at 58 dB or more | 38 of 40 | 40 of 40 | 40 of 40 |
-| Comparator noise at the DAC input, estimate from `.noise` | | 1.79 to 1.93 mV | 1.08 to 1.19 mV |
-| CPU time a sample, block runs, model and spectrum, mean and largest | 30 s | 30.2 and 45.3 s | 34.2 and 41.2 s |
+| Comparator noise at the DAC input, estimate from `.noise` | | 1.79 to 1.94 mV | 1.08 to 1.23 mV |
+| CPU time a sample, block runs, model and spectrum, mean and largest | 15 s | 38.3 and 48.4 s | 41.7 and 50.2 s |
 
 The weight spread of the MSB over the LSB is σ(b8)/σ(b1), with the weights normalised to 256
 units. Independent unit capacitors give about 8 on that scale, and one shared draw a bit would
@@ -130,43 +126,49 @@ parameters, the timing diagram and plots.
 ### Real-number model
 
 `nssar_model` (`rtl/nssar_model.sv`) has the macro's pins and runs the real SAR logic, with the
-arrays, the integrator and the comparator as charge equations whose parameters come from the
-block benches (`doc/datasheet.rst` lists them). For each corner and mismatch sample the `model`
-bench runs the short comparator and DAC decks, sets the model's parameters from them, converts
-4096 points of a −1 dBFS coherent sine at bin 61 (238.3 kHz) in Icarus, and measures the
-in-band SNDR with `model/spectrum.py`. The comparator's noise is an estimate from `.noise`,
-since ngspice's devices are silent in a transient.
+arrays, the integrator and the comparator as charge equations (`doc/datasheet.rst` lists them).
+For each corner and mismatch sample the `model` bench runs the short comparator, DAC and share
+decks, sets every model parameter from them, converts 4096 points of a −1 dBFS coherent sine at
+bin 61 (238.3 kHz) in Icarus, and measures the in-band SNDR with `model/spectrum.py`. The bit
+weights and alpha come from the DAC deck, which also measures the top plate's whole capacitance
+with a known charge, the share ratio and C_INT from the share deck (the extracted core with that
+plate load, sharing a known residue through the real SHARE drive), G and the offset from the gain
+search, the decision times and the clock path from the decision deck (CLK pin to CLKC through the
+converter's own clock path), and the comparator's noise is an estimate from `.noise`, since
+ngspice's devices are silent in a transient. So every model parameter comes from a block
+simulation of the same corner and sample.
 
-At tt, without mismatch, the model reads 67.1 dB in band at −1 dBFS (stretch row 64 dB, and
-the project row model_sndr_typical holds 58 dB there so that a block fault shows in one short
-run). The mismatch table above gives its spread at the slow corners. A model sample takes more
-CPU than the plan's 30 s, mostly in the comparator_gain searches (open, model_cpu).
+At tt, without mismatch, the model reads 67.2 dB in band at −1 dBFS with a share ratio of
+0.198 and a clock path of 0.59 ns (stretch row 64 dB, and the project row
+model_sndr_typical holds 58 dB there so that a block fault shows in one short run). The mismatch
+table above gives its spread at the slow corners. A model sample takes more CPU than the plan's
+15 s (open, model_cpu).
 
 The `conversion` bench runs the transistor conversion deck and, at the same corner, the model on
 its own block figures with the same stimulus, so the typical deck runs once and serves both the
-level rows and the agreement row. In the CI run of e15a13a, where a separate bench still ran the
-deck again for this, the model's mean codes were 217.17 and 37.83 against 217.00 and 38.00 on
-transistors, 0.17 LSB apart (limit 0.3 LSB). The remaining difference is the model's sampling
-and comparator noise, since the transistor transient is silent.
+level rows and the agreement row. At tt the model's mean codes are 217.17 and 37.83 against 217.00 and 37.92 on transistors, 0.17 LSB
+apart (limit 0.3 LSB). The remaining difference is the model's sampling and comparator noise,
+since the transistor transient is silent.
 
 ### SAR logic
 
 The logic has a self-checking Icarus testbench around the model (`benches/logic_bench.sv`). With
 the model's blocks ideal and its noise off, every code must equal the loop's equations, and it
 checks DOUT and DVALID timing, full scale, overload and recovery, and a reset in mid-conversion.
-Its reset test counts every check at which DOUT or DVALID is unknown from power-up on. Over
-1,271 conversions and 55,911 checks it printed failures = 0 and unknown_outputs = 0.
+Its reset test counts every check at which DOUT or DVALID is unknown from power-up on. In the CI
+run it printed failures = 0 and unknown_outputs = 0. Reset now holds PRESET high and every
+bottom plate at VREFP, so the top plates are preset from power-up, and PRESET drops for the 2.5
+periods between the release and the first P1, so that the first preset is boosted.
 
 `logic/flow.tcl` takes `nssar_sar` through the kit's stock OpenROAD flow (floorplan to detailed
 route, slow and fast Liberty, a 5% derate, the comparator's CLK-to-OUT time at ss as the input
-delay of CMP). The routed logic has 205 cells (3,453 um² of cell area) on a die of about 11,150 um². The `logic_flow`
-bench reads the routed database, extracts it with OpenRCX and times it at each corner in its own
-session: 0 route violations, setup slack 0.065 ns at slow and hold slack 0.137 ns at
-fast. The flow takes about 170 s of CPU.
+delay of CMP). The `logic_flow` bench reads the routed database, extracts it with OpenRCX and
+times it at each corner in its own session: 0 route violations, setup slack 0.063 ns at slow and hold slack 0.161 ns at fast.
 
-What is not met yet is listed in `signoff/pending`, which CI prints: the power row (410.8 uW
-against 400 uW), the CPU time of the converter decks and of a model sample against the plan's
-budgets, the timestep stop at the crossed corner ff, 1.08 V, 125 C, and the thin-oxide peak.
+What is not met yet is listed in `signoff/pending`, which CI prints: the power row, the
+thin-oxide peak, the CPU time of the converter decks, of a model sample and of the whole CI run
+against their budgets, the DAC's reset race margin, and the model's overload and recovery run
+under mismatch (design review R17).
 
 ## Use
 
@@ -195,11 +197,19 @@ picture, the model's spectrum and NTF and the typical ±0.7 full-scale codes for
 The project needs the `signoff` command, which judges every figure against the specification's
 limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failure is
 on the list of open items in `signoff/pending`, which CI prints. CI runs `.ci/run`, which installs
-what it needs and calls `make test`. The CI run of commit e15a13a took 3,093 s of wall time on 8 cores,
-over the 30 minutes that CI aims at. Its converter decks took 1,266 to 1,644 s of CPU each, over the
-plan's 15 minutes, and run with a 60-minute time-out. signoff starts runs in the order of the
-rows, so in that run the agreement and overload decks waited for the 81 model samples and ended
-the run.
+what it needs, calls `make test`, and prints the run's wall time and its CPU time (user plus sys
+of everything it ran). The CI run of commit 472f531 took 4,255 s of wall time and 16,820 s of CPU on
+8 cores (user plus sys as `time` printed it), with `make crossed` running beside it for its first 30
+minutes, which slows every run and inflates its CPU time. It ended SIGNOFF FAIL on one item: the
+overload bench's script read the overload code that the deck prints twice as an error. The next
+commit mends the script, which then read 0.5 LSB from that run's own overload log, and the core's
+configuration, which the loop in `make test` did not reach, was run on its own after it. That is over the 10,000 s of CPU that let two cores finish in about 90
+minutes and over the 30 minutes that CI aims at (open, converter_cpu and model_cpu). The converter
+benches hold one conversion deck each and run with a 90-minute time-out, since a deck that ngspice
+stops with "timestep too small" runs once more with a smaller step. signoff starts runs in the
+order of the rows, the locked rows first, so the four conversion decks, the midscale deck and the
+power deck start at once and the overload deck, the first project row, waits for the 81 model
+samples.
 The `dac` bench (alpha, code gain, bit weights, tracking error) has no row of its own and runs
 with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
 
