@@ -24,6 +24,8 @@ Clock CLK                      320 MHz          20 periods a conversion, 50% dut
 Conversion rate                16 MS/s
 VREFP, VREFN                   0.9 V, 0 V       VREFP is loaded by the DAC charge, 10 Ω
                                                 source assumed in every bench
+Supply order                   VREFP ≤ VDD      apply VREFP with or after VDD: above VDD
+                                                it forward-biases junctions into VDD
 Input VINP, VINN               0 to 0.9 V each  common mode 0.45 V, 50 Ω source assumed
 Full scale                     ±0.9 V           differential, 1 LSB = 7.03 mV
 Signal band                    DC to 1 MHz      OSR 8
@@ -40,7 +42,8 @@ VREFP       in         reference, 0.9 V; presets the top plates and the integrat
 VREFN       in         reference, 0 V
 CLK         in         320 MHz clock
 RST_N       in         asynchronous reset, active low; presets the integrator and the top plates
-                       to VREFP
+                       to VREFP. Must be held low while VDD comes up: the sequencer leaves an
+                       unused state only through a reset
 DOUT[7:0]   out        code of the last conversion, offset binary, updated at the first rising
                        edge of CLK of a conversion (P1)
 DVALID      out        high for the first ten periods after each new code, low for the first two
@@ -70,7 +73,7 @@ next rising edge. In P20 the residue is shared onto the integrator.
 SHARE, PRESET, TRACK and CLKC are internal and shown for reference. The code on DOUT at P1 is
 the result of the conversion that ended in the P20 before it, so the latency from the sampling
 instant to DOUT is 17.5 periods (54.7 ns). DOUT holds until the next P1, so a receiving register
-can take it on any CLK edge while DVALID is high, or on the falling edge of DVALID.
+can take it on a rising edge of CLK while DVALID is high, or on the falling edge of DVALID.
 
 ================  ===========================================================================
 Edge              Action
@@ -87,9 +90,11 @@ P6 to P20, even   decision applied, next trial set
 P20               SHARE closed for the whole period, unless the code is 0 or 255
 ================  ===========================================================================
 
-While RST_N is low the top plates are preset to VREFP and every bottom plate is driven to VREFP,
-the state that P1 falling sets, so the arrays come up with the supplies. PRESET then stays high
-through the first P1 after the release and falls at P3 as usual.
+RST_N must be held low while VDD comes up. The sequencer is a Johnson counter that uses 10 of
+its 32 states, and it leaves an unused state, in which flip-flops can power up, only through a
+reset. While RST_N is low the top plates are preset to VREFP and every bottom plate is driven to
+VREFP, the state that P1 falling sets, so the arrays come up with the supplies. PRESET then stays
+high through the first P1 after the release and falls at P3 as usual.
 
 A conversion whose code is 0 or 255 does not share. The integrator is preset to VREFP instead,
 so the loop cannot lock into full-scale codes after an overload and recovers within a few
@@ -190,7 +195,8 @@ the same run simulated. Limits are the specification's.
      -
    * - Level error at ±0.7 of full scale, mean of 12 codes
      - 1.5 LSB
-     - 0.1 LSB or less at tt, ss_hot, ss_cold and ff_hot and at the three crossed corners
+     - 0.1 LSB or less at tt, ss_hot, ss_cold and ff_hot and at the three crossed corners,
+       without mismatch; the untrimmed comparator offset adds to it
      - extracted
    * - Mid-scale step for inputs 0.5 LSB apart
      - 0.2 to 0.8 LSB at tt

@@ -57,7 +57,7 @@ steps away from tt, which come from `make crossed` at commit 35ad636, whose circ
 
 | Converter row (extracted core) | Limit | tt | ss_hot | ss_cold | ff_hot | ss 1.08 V −40 C, fast passives | ff 1.32 V 125 C, slow passives | ff 1.08 V 125 C |
 |---|---|---|---|---|---|---|---|---|
-| Level error at ±0.7 full scale, mean of 12 codes | 1.5 LSB | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| Level error at ±0.7 full scale, mean of 12 codes, without mismatch (the untrimmed comparator offset adds to it) | 1.5 LSB | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
 | Mean codes at +0.7 and −0.7 full scale |  | 217 and 37.92 | 217 and 37.92 | 217 and 37.92 | 217 and 38 | 217 and 37.92 | 217 and 38 | 217 and 38 |
 | Model against transistors, each level | 0.3 LSB at tt | 0.17 | 0.17 | 0.17 | 0.17 | 0.08 | 0.17 | 0.17 |
 | Integrator common mode after conversion 5 | 0.85 V min | 0.894 V | 0.894 V | 0.895 V | 0.892 V | 0.895 V | 0.892 V | 0.894 V |
@@ -218,9 +218,9 @@ with `signoff sim signoff/amidband_nssar.toml dac --corner tt`.
 | Port | Direction | Function |
 |---|---|---|
 | VINP, VINN | in | differential input, common mode 0.45 V, each 0 to 0.9 V |
-| VREFP, VREFN | in | reference, 0.9 V and 0 V |
+| VREFP, VREFN | in | reference, 0.9 V and 0 V; VREFP at or below VDD, so applied with or after VDD, since above VDD it forward-biases junctions into VDD |
 | CLK | in | 320 MHz clock, 20 periods a conversion |
-| RST_N | in | asynchronous reset, active low; presets the integrator |
+| RST_N | in | asynchronous reset, active low; presets the integrator. Must be held low while VDD comes up: the sequencer leaves an unused state only through a reset |
 | DOUT[7:0] | out | code of the last conversion, offset binary, updated at the first clock of a conversion |
 | DVALID | out | high for the first ten periods after each new code; low for the first two conversions after reset |
 | VDD, VSS | supply | 1.08 to 1.32 V |
